@@ -1,0 +1,46 @@
+PDK_ROOT ?= /opt/pdk
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+PYTHON ?= python3
+CONFIG := signoff/clavik.toml
+
+.PHONY: all deps ctrl probes channel test signoff clean
+
+all: ctrl probes
+
+# python packages the measurements and tests import
+deps:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
+
+# control logic, synthesised to the kit's standard cells
+ctrl: cells/clavik_ctrl.spice
+
+build/ctrl/clavik_ctrl.json: rtl/clavik_ctrl.sv
+	mkdir -p build/ctrl
+	TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -p "read_slang $<; synth -top clavik_ctrl -flatten; \
+	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
+	  hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; \
+	  insbuf -buf sg13g2_buf_1 A X; opt_clean -purge; autoname; stat -liberty $(LIBERTY); write_json $@"
+
+cells/clavik_ctrl.spice: build/ctrl/clavik_ctrl.json scripts/netlist_spice.py
+	$(PYTHON) scripts/netlist_spice.py $< --top clavik_ctrl --kit $(STDCELL)/spice/sg13g2_stdcell.spice \
+	  --source rtl/clavik_ctrl.sv -o $@
+
+# collector and emitter probes of every npn13G2, for the benches
+probes: benches/npn_probes.inc
+
+benches/npn_probes.inc: $(wildcard cells/*.spice) scripts/npn_probes.py
+	$(PYTHON) scripts/npn_probes.py --cells cells -o $@
+
+# the whole channel at the typical corner
+channel: deps ctrl probes
+	signoff sim $(CONFIG) channel --corner tt
+
+test: deps ctrl probes
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps ctrl probes
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+"""Loop gain and phase margin of every feedback loop of the channel, at the envelope floor and at +-20 uA.
+
+Each loop is broken at one device terminal of a copy of the netlist that signoff hands over, where a series voltage
+source and a current source inject in turn (Middlebrook). The rest of the channel stays as it is, in its bench.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from clavik_measure import MeasureError, column, middlebrook, phase_margin, read_table  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# name, the cell that is cut, the terminals moved to a new node, whether they are the "driver" or the "load"
+# side of the break, and the instance path of the copy that carries the break
+LOOPS = [
+    ("split_main", "clavik_split", [("xma2", 0), ("xml2", 0)], "driver", "xdut.xsplit"),
+    ("split_regulator", "clavik_split", [("xmr2", 0), ("xmr4", 0)], "driver", "xdut.xsplit"),
+    ("bias_ptat", "clavik_bias", [("xn11", 1)], "load", "xdut.xbias"),
+    ("core_helper", "clavik_half", [("xq31", 0), ("xq32", 0), ("xq33", 0), ("xq34", 0)], "driver", "xdut.xcore.xhalfp"),
+]
+
+INPUTS = {"floor": "0", "plus20u": "20u", "minus20u": "-20u"}
+
+
+def cut(netlist, cell, terminals, side, path):
+    """The netlist with the named terminals moved off their net, the probes between the two sides, and the one
+    instance at path pointed at a cut copy of the cell (other instances of the cell keep the whole one)."""
+    pattern = re.compile(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*")
+    body = pattern.search(netlist)
+    if not body:
+        raise MeasureError(f"no .subckt {cell} in the netlist")
+    lines = re.sub(r"\n\+", " ", body[0]).split("\n")
+    moved, net = "loop_x" if side == "driver" else "loop_y", None
+    for instance, terminal in terminals:
+        for index, line in enumerate(lines):
+            words = line.split()
+            if words and words[0].lower() == instance.lower():
+                nodes = [word for word in words[1:] if "=" not in word][:-1]
+                if terminal >= len(nodes):
+                    raise MeasureError(f"{instance} in {cell} has {len(nodes)} nodes, no terminal {terminal}")
+                if net not in (None, nodes[terminal].lower()):
+                    raise MeasureError(f"the terminals to move in {cell} are on two nets")
+                net = nodes[terminal].lower()
+                words[1 + terminal] = moved
+                lines[index] = " ".join(words)
+                break
+        else:
+            raise MeasureError(f"no instance {instance} in {cell}")
+    driver, load = ("loop_x", net) if side == "driver" else (net, "loop_y")
+    probes = [f"vloop_z {load} {driver} dc 0 ac {{loop_v}}", f"iloop_z 0 {driver} dc 0 ac {{loop_i}}",
+              f"vloop_px probe_x {driver} dc 0", f"vloop_py probe_y {load} dc 0"]
+    lines.insert(len(lines) - 1, "\n".join(probes))
+    copy = "\n".join(lines)
+    copy = re.sub(rf"(?i)^(\.subckt\s+){re.escape(cell)}\b", r"\1loop_cut", copy)
+    return re.sub(rf"(?im)^(\.ends\s+){re.escape(cell)}\b", r"\1loop_cut", copy)
+
+
+def retarget(text, instance, cell):
+    """Point the one instance line at the cut copy."""
+    pattern = re.compile(rf"(?im)^({re.escape(instance)}\s(?:.*\s)?){re.escape(cell)}(\s*)$")
+    if not pattern.search(text):
+        raise MeasureError(f"no instance {instance} of {cell}")
+    return pattern.sub(r"\1loop_cut\2", text, count=1)
+
+
+def fixture_text():
+    """The bench fixture and the top cell, without the include lines that bring in the listed cells."""
+    top = (ROOT / "cells" / "clavik_top.spice").read_text()
+    top = "\n".join(line for line in top.split("\n") if not line.lower().startswith(".include"))
+    fixture = (ROOT / "benches" / "fixture.sp").read_text()
+    fixture = "\n".join(line for line in fixture.split("\n") if not line.lower().startswith(".include"))
+    return (ROOT / "cells" / "clavik_ctrl.spice").read_text() + top + "\n" + fixture
+
+
+def run_loop(folder, header, netlist, loop, label, current):
+    name, cell, terminals, side, path = loop
+    instance = path.rpartition(".")[2]
+    circuit = retarget(netlist + "\n" + fixture_text(), instance, cell) + "\n" + cut(netlist, cell, terminals, side)
+    text = "\n".join([
+        f"loop {name} at {label}",
+        f'.include "{header}"',
+        f'.include "{os.environ["PDK_ROOT"]}/{STDCELLS}"',
+        circuit,
+        ".param ipk=0 ipk2=0 fsig=10k tsig=100u tstep=1 iref_dc=1u ten=5u toff=1 ton2=2 en_dc={vddd} tone=0 trim_c=0 load_noisy=1",
+        ".param vdd_start={vdd} tvdd=1n vddd_start={vddd} tvddd=1n ramp=1u loop_v=1 loop_i=0",
+        f"idc 0 source dc {current}",
+        ".options method=gear reltol=1e-4",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "ac dec 20 10 1G",
+        f"let re_vx = real(v({path}.probe_x))",
+        f"let im_vx = imag(v({path}.probe_x))",
+        f"let re_vy = real(v({path}.probe_y))",
+        f"let im_vy = imag(v({path}.probe_y))",
+        f"wrdata {name}_{label}_v.dat re_vx im_vx re_vy im_vy",
+        "alterparam loop_v=0",
+        "alterparam loop_i=1",
+        "reset",
+        "ac dec 20 10 1G",
+        f"let re_iz = real(i(v.{path}.vloop_z))",
+        f"let im_iz = imag(i(v.{path}.vloop_z))",
+        f"wrdata {name}_{label}_i.dat re_iz im_iz",
+        ".endc",
+        ".end",
+    ])
+    (folder / f"{name}_{label}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}_{label}.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
+    (folder / f"{name}_{label}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|aborted", done.stdout + done.stderr):
+        raise MeasureError(f"ngspice failed on loop {name} at {label}; see {folder}/{name}_{label}.log")
+    voltages = read_table(folder / f"{name}_{label}_v.dat")
+    currents = read_table(folder / f"{name}_{label}_i.dat")
+    loop_gain = middlebrook(column(voltages, "re_vx") + 1j * column(voltages, "im_vx"),
+                            column(voltages, "re_vy") + 1j * column(voltages, "im_vy"),
+                            column(currents, "re_iz") + 1j * column(currents, "im_iz"))
+    return phase_margin(column(voltages, "frequency"), loop_gain)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    margins = {}
+    for loop in LOOPS:
+        for label, current in INPUTS.items():
+            margins[f"{loop[0]}_{label}"] = run_loop(folder, header, netlist, loop, label, current)
+    for key, value in margins.items():
+        print(f"pm_{key}_deg = {value:.4g}")
+    print(f"phase_margin_deg = {min(margins.values()):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"loops.py: {error}", file=sys.stderr)
+        sys.exit(1)

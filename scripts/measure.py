@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+"""Print the figures of one Clavik bench as 'name = value', from the tables that its deck wrote in SIGNOFF_DIR."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from clavik_measure import (MeasureError, column, corner_frequency, gain_db, largest_difference, mean,  # noqa: E402
+                            device_totals, largest_vce, noise_totals, read_table, thd_db, tone_rms, vce_pairs)
+
+SIGNAL = 10e3
+TONE = 1e6
+PROBES = Path(__file__).resolve().parent.parent / "benches" / "npn_probes.inc"
+STARTED_UA = 10.0
+START_CASES = ("vdd_first_1us", "vddd_first_1us", "vdd_first_100us", "vddd_first_100us", "vdd_first_1ms",
+               "vddd_first_1ms", "vddd_absent", "en_edges")
+
+
+def differential(table):
+    return column(table, "i(vsense_p)") - column(table, "i(vsense_n)")
+
+
+def channel(folder):
+    figures = {}
+    for name, file in (("gain_db", "channel.dat"), ("gain_held_db", "channel_held.dat"), ("gain_floor_db", "channel_floor.dat")):
+        table = read_table(folder / file)
+        time = column(table, "time")
+        figures[name] = gain_db(time, column(table, "i(vinput)"), differential(table), SIGNAL, 400e-6, 800e-6)
+    figures["held_minus_floor_db"] = figures["gain_held_db"] - figures["gain_floor_db"]
+    return figures
+
+
+def ac(folder):
+    table = read_table(folder / "ac.dat")
+    frequency = column(table, "frequency")
+    real = column(table, "re_out")
+    imaginary = column(table, "im_out")
+    return {"f3db_khz": corner_frequency(frequency, np.hypot(real, imaginary)) / 1e3,
+            "dc_gain_db": 20 * math.log10(math.hypot(real[0], imaginary[0]))}
+
+
+def thd(folder):
+    table = read_table(folder / "thd.dat")
+    time = column(table, "time")
+    out = differential(table)
+    start, stop = 500e-6, 1000e-6
+    positive, negative = column(table, "i(vsense_p)"), column(table, "i(vsense_n)")
+    window = (time >= start) & (time <= stop)
+    figures = {"thd_db": thd_db(time, out, SIGNAL, start, stop),
+               "gain_db": gain_db(time, column(table, "i(vinput)"), out, SIGNAL, start, stop),
+               "outp_min_ua": positive[window].min() * 1e6, "outp_max_ua": positive[window].max() * 1e6,
+               "outn_min_ua": negative[window].min() * 1e6, "outn_max_ua": negative[window].max() * 1e6}
+    figures["vce_max_v"] = largest_vce(table, vce_pairs(PROBES))
+    return figures
+
+
+def step(folder):
+    dynamic = read_table(folder / "step.dat")
+    held = read_table(folder / "step_held.dat")
+    settle, stepped, end = 300e-6, 500e-6, 800e-6
+    figures = {}
+    for name, start, stop in (("error_before_na", settle, stepped), ("error_after_na", stepped, end)):
+        figures[name] = 1e9 * largest_difference(column(dynamic, "time"), differential(dynamic),
+                                                 column(held, "time"), differential(held), start, stop)
+    figures["error_na"] = max(figures["error_before_na"], figures["error_after_na"])
+    return figures
+
+
+def supply(folder):
+    figures = {}
+    for name, file in (("floor_rms_na", "supply_floor.dat"), ("signal_rms_na", "supply_signal.dat")):
+        table = read_table(folder / file)
+        figures[name] = 1e9 * tone_rms(column(table, "time"), differential(table), TONE, 300e-6, 400e-6)
+    figures["output_rms_na"] = max(figures["floor_rms_na"], figures["signal_rms_na"])
+    return figures
+
+
+def idle(folder):
+    table = read_table(folder / "idle.dat")
+    time = column(table, "time")
+    vdd = -mean(time, column(table, "i(vsupply)"), 300e-6, 400e-6)
+    vddd = -mean(time, column(table, "i(vlogic)"), 300e-6, 400e-6)
+    return {"vdd_ua": vdd * 1e6, "vddd_ua": vddd * 1e6, "supply_ua": (vdd + vddd) * 1e6}
+
+
+def supply_current_ua(table, start, stop):
+    return -mean(column(table, "time"), column(table, "i(vsupply)"), start, stop) * 1e6
+
+
+def start(folder):
+    """Count the cases after which the bias did not start, and the largest npn13G2 collector-emitter voltage."""
+    pairs = vce_pairs(PROBES)
+    figures, failures, vce = {}, 0, []
+    for case in START_CASES:
+        table = read_table(folder / f"start_{case}.dat")
+        end = column(table, "time")[-1]
+        current = supply_current_ua(table, end - 20e-6, end)
+        figures[f"{case}_ua"] = current
+        failures += current < STARTED_UA
+        vce.append(largest_vce(table, pairs))
+        if case == "en_edges":
+            before = supply_current_ua(table, 280e-6, 300e-6)
+            figures["en_low_ua"] = supply_current_ua(table, 380e-6, 400e-6)
+            failures += before < STARTED_UA
+        if case == "vddd_absent":
+            time, level = column(table, "time"), column(table, "xdut.en_h")
+            window = (time >= 20e-6) & (time <= 1.0e-3)
+            figures["en_h_absent_max_v"] = float(np.max(level[window]))
+            figures["vdd_absent_ua"] = supply_current_ua(table, 500e-6, 1.0e-3)
+    figures["failures"] = failures
+    figures["vce_max_v"] = max(vce)
+    return figures
+
+
+def noise(folder):
+    """Each block's share of the input-referred noise, from the per-device totals that .noise wrote."""
+    totals = noise_totals(folder / "noise_totals.txt")
+    figures = {"input_rms_na": totals.pop("inoise_total") * 1e9}
+    shares = {}
+    for name, value in device_totals(totals).items():
+        block = re.search(r"xdut\.(x\w+)\.", name)
+        key = block[1].removeprefix("x") if block else "bench"
+        shares[key] = shares.get(key, 0.0) + value ** 2
+    for key, power in sorted(shares.items()):
+        figures[f"{key}_share_na"] = math.sqrt(power) * 1e9
+    return figures
+
+
+BENCHES = {"channel": channel, "ac": ac, "thd": thd, "step": step, "noise": noise, "supply": supply, "idle": idle,
+           "start": start}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}  (reads SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"measure.py {argv[1]}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,161 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import clavik_measure as measure  # noqa: E402
+
+
+def sine(time, amplitude, frequency, phase=0.0):
+    return amplitude * np.sin(2 * math.pi * frequency * time + phase)
+
+
+def uneven_time(stop, count=20000, seed=3):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, count)
+    return np.concatenate([[0.0], np.cumsum(steps)]) * stop / np.sum(steps)
+
+
+def test_gain_of_a_known_pair_in_both_orders():
+    time = uneven_time(1e-3)
+    small, large = sine(time, 1e-6, 10e3), sine(time, 2e-6, 10e3, 0.3)
+    assert measure.gain_db(time, small, large, 10e3, 4e-4, 8e-4) == pytest.approx(6.0206, abs=0.01)
+    assert measure.gain_db(time, large, small, 10e3, 4e-4, 8e-4) == pytest.approx(-6.0206, abs=0.01)
+
+
+def test_thd_of_a_known_third_harmonic():
+    time = uneven_time(1e-3, 60000)
+    one_percent = sine(time, 1.0, 10e3) + sine(time, 0.01, 30e3)
+    two_percent = sine(time, 1.0, 10e3) + sine(time, 0.02, 20e3)
+    assert measure.thd_db(time, one_percent, 10e3, 5e-4, 1e-3) == pytest.approx(-40.0, abs=0.1)
+    assert measure.thd_db(time, two_percent, 10e3, 5e-4, 1e-3) == pytest.approx(-33.98, abs=0.1)
+
+
+def test_window_must_hold_whole_cycles_inside_the_run():
+    time = uneven_time(1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.amplitude(time, sine(time, 1.0, 10e3), 10e3, 5e-4, 9.5e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.amplitude(time, sine(time, 1.0, 10e3), 10e3, 5e-4, 1.5e-3)
+
+
+def test_tone_rms_of_ten_millivolts():
+    time = uneven_time(400e-6, 200000)
+    signal = sine(time, 14.142e-3, 1e6) + sine(time, 1.0, 10e3)
+    assert measure.tone_rms(time, signal, 1e6, 300e-6, 400e-6) == pytest.approx(10e-3, rel=0.01)
+
+
+def test_corner_frequency_of_first_order_responses():
+    frequency = np.logspace(3, 7, 161)
+    for corner in (100e3, 50e3):
+        magnitude = 1 / np.sqrt(1 + (frequency / corner) ** 2)
+        assert measure.corner_frequency(frequency, magnitude) == pytest.approx(corner, rel=0.01)
+
+
+def test_corner_frequency_fails_without_a_drop():
+    frequency = np.logspace(3, 4, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.corner_frequency(frequency, np.ones(11))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequency = np.logspace(0, 9, 2000)
+    s = 2j * math.pi * frequency
+    loop = 1000 / ((1 + s / (2 * math.pi * 1e3)) * (1 + s / (2 * math.pi * 1e6)))
+    crossing = frequency[np.argmin(abs(abs(loop) - 1))]
+    expected = 180 - math.degrees(math.atan(crossing / 1e3) + math.atan(crossing / 1e6))
+    assert measure.phase_margin(frequency, loop) == pytest.approx(expected, abs=0.5)
+    assert 45 < expected < 60
+
+
+def test_phase_margin_refuses_positive_feedback_and_low_gain():
+    frequency = np.logspace(0, 6, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, -10 / (1 + 1j * frequency / 1e3))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, 0.5 / (1 + 1j * frequency / 1e3))
+
+
+def test_largest_difference_in_both_orders():
+    time = uneven_time(1e-3)
+    a, b = sine(time, 1.0, 10e3), sine(time, 1.0, 10e3) + 0.25 * (time > 6e-4)
+    assert measure.largest_difference(time, a, time, b, 5e-4, 9e-4) == pytest.approx(0.25, abs=1e-3)
+    assert measure.largest_difference(time, b, time, a, 5e-4, 9e-4) == pytest.approx(0.25, abs=1e-3)
+
+
+def test_mean_of_a_known_level():
+    time = uneven_time(1e-3)
+    assert measure.mean(time, 35e-6 + sine(time, 1e-6, 10e3), 3e-4, 4e-4) == pytest.approx(35e-6, rel=1e-3)
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_read_table_spellings_and_repeated_scale(tmp_path):
+    path = write(tmp_path / "t.dat", " time v(a) time v1#branch\n 0 1 0 2\n 1 3 1 4\n 2 5 2 6\n")
+    table = measure.read_table(path)
+    assert list(measure.column(table, "a")) == [1, 3, 5]
+    assert list(measure.column(table, "i(v1)")) == [2, 4, 6]
+
+
+def test_read_table_refuses_missing_and_garbled_input(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "absent.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(write(tmp_path / "g.dat", " time a\n 0 1\n 1 x\n 2 3\n"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(write(tmp_path / "s.dat", " time a b\n 0 1\n 1 2\n 2 3\n"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(write(tmp_path / "e.dat", " time a\n"))
+    with pytest.raises(measure.MeasureError):
+        measure.column(measure.read_table(write(tmp_path / "c.dat", " time a\n 0 1\n 1 2\n 2 3\n")), "b")
+
+
+def test_largest_vce_in_both_orders(tmp_path):
+    probes = write(tmp_path / "p.inc", ".save v(c1) v(e1) $ vce c1 e1 x.q1\n.save v(c2) $ vce c2 0 x.q2\n")
+    pairs = measure.vce_pairs(probes)
+    table = {"time": np.array([0.0, 1.0]), "c1": np.array([1.0, 1.9]), "e1": np.array([0.6, 0.7]),
+             "c2": np.array([0.8, 0.9])}
+    assert measure.largest_vce(table, pairs) == pytest.approx(1.2)
+    table["c2"] = np.array([1.5, 0.2])
+    assert measure.largest_vce(table, pairs) == pytest.approx(1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.vce_pairs(write(tmp_path / "none.inc", "* nothing\n"))
+
+
+def test_noise_totals_keep_devices_and_drop_their_generators(tmp_path):
+    text = ("inoise_total = 5e-10\n"
+            "inoise_total_n.xdut.xsub.xm1.nsg13_hv_pmos = 3e-10\n"
+            "inoise_total_n.xdut.xsub.xm1.nsg13_hv_pmos_flicker = 2e-10\n"
+            "inoise_total_n.xdut.xsplit.xr1.nr1 = 4e-10\n"
+            "inoise_total_n.xdut.xsplit.xr1.nr1_body thermal noise = 4e-10\n")
+    totals = measure.noise_totals(write(tmp_path / "n.txt", text))
+    devices = measure.device_totals({k: v for k, v in totals.items() if k != "inoise_total"})
+    assert devices == {"n.xdut.xsub.xm1.nsg13_hv_pmos": 3e-10, "n.xdut.xsplit.xr1.nr1": 4e-10}
+    with pytest.raises(measure.MeasureError):
+        measure.noise_totals(write(tmp_path / "bad.txt", "onoise_total = 1\n"))
+
+
+def test_middlebrook_recovers_a_known_loop_with_loading():
+    frequency = np.logspace(0, 8, 400)
+    s = 2j * math.pi * frequency
+    gain = 2000 / ((1 + s / (2 * math.pi * 1e3)) * (1 + s / (2 * math.pi * 3e6)))
+    source, load = 5e3 * np.ones_like(s), 1 / (1e-5 + s * 1e-12)
+    # driver -gain * v(y) behind the source impedance, into the load
+    # voltage run: v(y) = v(x) + 1, v(x) = -gain v(y) - source * v(y) / load
+    voltage_y = 1 / (1 + gain + source / load)
+    voltage_x = voltage_y - 1
+    # current run: 1 A into x = y; driver current (-gain v - v)/source + 1 = v / load
+    node = 1 / (1 / load + (gain + 1) / source)
+    current_z = -(node / load)
+    loop = measure.middlebrook(voltage_x, voltage_y, current_z)
+    expected = gain * load / (load + source)
+    assert np.allclose(loop, expected, rtol=1e-9)
+    margin = measure.phase_margin(frequency, loop)
+    assert 0 < margin < 90
+    with pytest.raises(measure.MeasureError):
+        measure.middlebrook(voltage_x, np.zeros_like(voltage_y), current_z)

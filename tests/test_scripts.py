@@ -1,0 +1,59 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import netlist_spice  # noqa: E402
+import npn_probes  # noqa: E402
+
+KIT = {"sg13g2_nand2_1": ["Y", "A", "B", "VDD", "VSS"], "sg13g2_buf_1": ["X", "A", "VDD", "VSS"]}
+
+
+def design(cell_type="sg13g2_nand2_1"):
+    return {"modules": {"top": {
+        "ports": {"a": {"direction": "input", "bits": [2]}, "b": {"direction": "input", "bits": [3]},
+                  "y": {"direction": "output", "bits": [4]}},
+        "cells": {"g1": {"type": cell_type, "connections": {"A": [2], "B": [3], "Y": [4]}}},
+        "netnames": {}}}}
+
+
+def test_netlist_follows_the_kit_port_order():
+    text = netlist_spice.convert(design(), "top", KIT, "vddd", "vss", "rtl")
+    assert ".subckt top a b y vddd vss" in text
+    assert "xg1 y a b vddd vss sg13g2_nand2_1" in text
+
+
+def test_netlist_refuses_unknown_cells_and_constants():
+    with pytest.raises(SystemExit):
+        netlist_spice.convert(design("sg13g2_nokit_1"), "top", KIT, "vddd", "vss", "rtl")
+    tied = design()
+    tied["modules"]["top"]["cells"]["g1"]["connections"]["B"] = ["1"]
+    with pytest.raises(SystemExit):
+        netlist_spice.convert(tied, "top", KIT, "vddd", "vss", "rtl")
+
+
+def test_probes_follow_the_hierarchy(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "a.spice").write_text(".subckt half in out vss\nxq1 out in p vss npn13G2 Nx=1\nxq2 p p vss vss npn13G2\n.ends\n")
+    (cells / "b.spice").write_text(".subckt top i o vdd vss\nxh1 i mid vss half\nxh2 mid o\n+ vss half\n.ends\n")
+    out = tmp_path / "probes.inc"
+    npn_probes.main(["--cells", str(cells), "--top", "top", "--nodes", "n1 n2 vdd 0", "-o", str(out)])
+    lines = [line for line in out.read_text().splitlines() if "$ vce" in line]
+    assert lines[0].endswith("$ vce xdut.mid xdut.xh1.p xdut.xh1.xq1")
+    assert lines[1].endswith("$ vce xdut.xh1.p 0 xdut.xh1.xq2")
+    assert lines[2].endswith("$ vce n2 xdut.xh2.p xdut.xh2.xq1")
+    assert len(lines) == 4
+
+
+def test_measure_fails_on_missing_tables(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), "channel"], capture_output=True,
+                          text=True, env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 1
+    assert "missing" in done.stderr
+    assert " = " not in done.stdout
