@@ -1,5 +1,5 @@
 * clavik channel in its application: Norton input, reference, ADC loads, control pins driven from vddd
-* the deck sets ipk ipk2 fsig tsig tstep iref_dc ten toff ton2 en_dc tone trim_c,
+* the deck sets ipk ipk2 fsig tsig tstep iref_dc ten toff ton2 en_dc tone trim_c load_noisy iac step_phase,
 * and for supply ramps vdd_start tvdd ramp vddd_start tvddd
 .include ../cells/clavik_top.spice
 
@@ -23,8 +23,9 @@ xtrim1_buffer trim1 trim1_drive vddd 0 sg13g2_buf_1
 xtrim2_buffer trim2 trim2_drive vddd 0 sg13g2_buf_1
 
 * sense current through its Norton source, and the reference current
-isense 0 source dc 0 ac 1 sin(0 {ipk} {fsig} {tsig})
-istep 0 source dc 0 sin(0 {ipk2} {fsig} {tstep})
+isense 0 source dc 0 ac {iac} sin(0 {ipk} {fsig} {tsig})
+* the step's own sine starts at tstep, at the phase step_phase, and is zero before
+bstep 0 source i={time >= tstep ? ipk2*sin(6.283185307*fsig*(time-tstep) + step_phase*3.141592654/180) : 0}
 vinput source iin dc 0
 rnorton iin 0 1Meg
 cnorton iin 0 2p

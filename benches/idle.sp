@@ -1,13 +1,12 @@
 clavik idle supply current, en high, no input, envelope at its floor
 .include fixture.sp
-.param ipk=0 ipk2=0 fsig=10k tsig=100u tstep=1 iref_dc=1u ten=10u toff=1 ton2=2 en_dc=0 tone=0 trim_c=0 load_noisy=1
+.param ipk=0 ipk2=0 fsig=10k tsig=100u tstep=1 iref_dc=1u ten=10u toff=1 ton2=2 en_dc=0 tone=0 trim_c=0 load_noisy=1 iac=1 step_phase=0
 .param vdd_start=0 tvdd=1u vddd_start=0 tvddd=2u ramp=1u
 .save i(vsupply) i(vlogic)
-.options method=gear reltol=1e-4
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 100n 400u 0 1u
+tran 10n 400u 0 1u
 wrdata idle.dat i(vsupply) i(vlogic)
 .endc

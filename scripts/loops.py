@@ -22,18 +22,18 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # name, the cell that is cut, the terminals moved to a new node, whether they are the "driver" or the "load"
 # side of the break, and the instance path of the copy that carries the break
 LOOPS = [
-    ("split_main", "clavik_split", [("xma2", 0), ("xml2", 0)], "driver", "xdut.xsplit"),
-    ("split_regulator", "clavik_split", [("xmr2", 0), ("xmr4", 0)], "driver", "xdut.xsplit"),
+    ("split_main", "clavik_split", [("xls1", 2), ("xls1", 3), ("xtl1", 0)], "driver", "xdut.xsplit"),
+    ("split_regulator", "clavik_split", [("xls3", 2), ("xls3", 3), ("xtl3", 0)], "driver", "xdut.xsplit"),
     ("bias_ptat", "clavik_bias", [("xn11", 1)], "load", "xdut.xbias"),
-    ("core_helper", "clavik_half", [("xq31", 0), ("xq32", 0), ("xq33", 0), ("xq34", 0)], "driver", "xdut.xcore.xhalfp"),
+    ("core_helper", "clavik_half", [("xmf", 2), ("xmp", 0)], "driver", "xdut.xcore.xhalfp"),
 ]
 
 INPUTS = {"floor": "0", "plus20u": "20u", "minus20u": "-20u"}
 
 
-def cut(netlist, cell, terminals, side, path):
-    """The netlist with the named terminals moved off their net, the probes between the two sides, and the one
-    instance at path pointed at a cut copy of the cell (other instances of the cell keep the whole one)."""
+def cut(netlist, cell, terminals, side):
+    """A copy of the cell, renamed loop_cut, with the named terminals moved off their net and the probes
+    between the two sides."""
     pattern = re.compile(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*")
     body = pattern.search(netlist)
     if not body:
@@ -78,63 +78,73 @@ def fixture_text():
     top = "\n".join(line for line in top.split("\n") if not line.lower().startswith(".include"))
     fixture = (ROOT / "benches" / "fixture.sp").read_text()
     fixture = "\n".join(line for line in fixture.split("\n") if not line.lower().startswith(".include"))
-    return (ROOT / "cells" / "clavik_ctrl.spice").read_text() + top + "\n" + fixture
+    return re.sub(r"\n\+", " ", (ROOT / "cells" / "clavik_ctrl.spice").read_text() + top + "\n" + fixture)
 
 
 def run_loop(folder, header, netlist, loop, label, current):
     name, cell, terminals, side, path = loop
     instance = path.rpartition(".")[2]
     circuit = retarget(netlist + "\n" + fixture_text(), instance, cell) + "\n" + cut(netlist, cell, terminals, side)
-    text = "\n".join([
-        f"loop {name} at {label}",
-        f'.include "{header}"',
-        f'.include "{os.environ["PDK_ROOT"]}/{STDCELLS}"',
-        circuit,
-        ".param ipk=0 ipk2=0 fsig=10k tsig=100u tstep=1 iref_dc=1u ten=5u toff=1 ton2=2 en_dc={vddd} tone=0 trim_c=0 load_noisy=1",
-        ".param vdd_start={vdd} tvdd=1n vddd_start={vddd} tvddd=1n ramp=1u loop_v=1 loop_i=0",
-        f"idc 0 source dc {current}",
-        ".options method=gear reltol=1e-4",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "ac dec 20 10 1G",
-        f"let re_vx = real(v({path}.probe_x))",
-        f"let im_vx = imag(v({path}.probe_x))",
-        f"let re_vy = real(v({path}.probe_y))",
-        f"let im_vy = imag(v({path}.probe_y))",
-        f"wrdata {name}_{label}_v.dat re_vx im_vx re_vy im_vy",
-        "alterparam loop_v=0",
-        "alterparam loop_i=1",
-        "reset",
-        "ac dec 20 10 1G",
-        f"let re_iz = real(i(v.{path}.vloop_z))",
-        f"let im_iz = imag(i(v.{path}.vloop_z))",
-        f"wrdata {name}_{label}_i.dat re_iz im_iz",
-        ".endc",
-        ".end",
-    ])
-    (folder / f"{name}_{label}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}_{label}.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
-    (folder / f"{name}_{label}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|aborted", done.stdout + done.stderr):
-        raise MeasureError(f"ngspice failed on loop {name} at {label}; see {folder}/{name}_{label}.log")
-    voltages = read_table(folder / f"{name}_{label}_v.dat")
-    currents = read_table(folder / f"{name}_{label}_i.dat")
-    loop_gain = middlebrook(column(voltages, "re_vx") + 1j * column(voltages, "im_vx"),
-                            column(voltages, "re_vy") + 1j * column(voltages, "im_vy"),
-                            column(currents, "re_iz") + 1j * column(currents, "im_iz"))
-    return phase_margin(column(voltages, "frequency"), loop_gain)
+    tables = {}
+    # two decks rather than alterparam, which does not reach the sources inside the subcircuit
+    for run, (voltage, current_injected, vectors) in {
+        "v": (1, 0, [f"v({path}.probe_x)", f"v({path}.probe_y)"]),
+        "i": (0, 1, [f"i(v.{path}.vloop_z)"]),
+    }.items():
+        stem = f"{name}_{label}_{run}"
+        lets = [line for index, vector in enumerate(vectors)
+                for line in (f"let re_{index} = real({vector})", f"let im_{index} = imag({vector})")]
+        columns = " ".join(f"re_{index} im_{index}" for index in range(len(vectors)))
+        text = "\n".join([
+            f"loop {name} at {label}, {run} injection",
+            f'.include "{header}"',
+            f'.include "{os.environ["PDK_ROOT"]}/{STDCELLS}"',
+            circuit,
+            ".param ipk=0 ipk2=0 fsig=10k tsig=100u tstep=1 iref_dc=1u ten=5u toff=1 ton2=2 en_dc={vddd} tone=0 "
+            "trim_c=0 load_noisy=1 iac=0 step_phase=0",
+            f".param vdd_start={{vdd}} tvdd=1n vddd_start={{vddd}} tvddd=1n ramp=1u loop_v={voltage} loop_i={current_injected}",
+            f"idc 0 source dc {current}",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "ac dec 20 10 1G",
+            *lets,
+            f"wrdata {stem}.dat {columns}",
+            ".endc",
+            ".end",
+        ])
+        (folder / f"{stem}.sp").write_text(text)
+        done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
+        (folder / f"{stem}.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|aborted", done.stdout + done.stderr):
+            raise MeasureError(f"ngspice failed on loop {name} at {label}; see {folder}/{stem}.log")
+        tables[run] = read_table(folder / f"{stem}.dat")
+    voltages, currents = tables["v"], tables["i"]
+    loop_gain = middlebrook(column(voltages, "re_0") + 1j * column(voltages, "im_0"),
+                            column(voltages, "re_1") + 1j * column(voltages, "im_1"),
+                            column(currents, "re_0") + 1j * column(currents, "im_0"))
+    return column(voltages, "frequency"), loop_gain
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    margins = {}
+    margins, peaks = {}, {}
     for loop in LOOPS:
         for label, current in INPUTS.items():
-            margins[f"{loop[0]}_{label}"] = run_loop(folder, header, netlist, loop, label, current)
+            frequency, loop_gain = run_loop(folder, header, netlist, loop, label, current)
+            key = f"{loop[0]}_{label}"
+            # a loop whose gain stays below 1 at every frequency is stable whatever its phase, and has no margin
+            if np.max(np.abs(loop_gain)) < 1:
+                peaks[key] = 20 * np.log10(np.max(np.abs(loop_gain)))
+            else:
+                margins[key] = phase_margin(frequency, loop_gain)
+    for key, value in peaks.items():
+        print(f"peak_{key}_db = {value:.4g}")
     for key, value in margins.items():
         print(f"pm_{key}_deg = {value:.4g}")
+    if not margins:
+        raise MeasureError("no loop reaches a gain of 1, so no phase margin was found")
     print(f"phase_margin_deg = {min(margins.values()):.4g}")
     return 0
 

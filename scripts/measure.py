@@ -30,7 +30,7 @@ def channel(folder):
     for name, file in (("gain_db", "channel.dat"), ("gain_held_db", "channel_held.dat"), ("gain_floor_db", "channel_floor.dat")):
         table = read_table(folder / file)
         time = column(table, "time")
-        figures[name] = gain_db(time, column(table, "i(vinput)"), differential(table), SIGNAL, 400e-6, 800e-6)
+        figures[name] = gain_db(time, column(table, "i(vinput)"), differential(table), SIGNAL, 300e-6, 500e-6)
     figures["held_minus_floor_db"] = figures["gain_held_db"] - figures["gain_floor_db"]
     return figures
 
@@ -48,7 +48,7 @@ def thd(folder):
     table = read_table(folder / "thd.dat")
     time = column(table, "time")
     out = differential(table)
-    start, stop = 500e-6, 1000e-6
+    start, stop = 300e-6, 800e-6
     positive, negative = column(table, "i(vsense_p)"), column(table, "i(vsense_n)")
     window = (time >= start) & (time <= stop)
     figures = {"thd_db": thd_db(time, out, SIGNAL, start, stop),
@@ -59,10 +59,11 @@ def thd(folder):
     return figures
 
 
-def step(folder):
-    dynamic = read_table(folder / "step.dat")
-    held = read_table(folder / "step_held.dat")
-    settle, stepped, end = 300e-6, 500e-6, 800e-6
+def step(folder, prefix="step", stepped=250e-6):
+    """Largest difference between the dynamic and the held run, before and after the step."""
+    dynamic = read_table(folder / f"{prefix}.dat")
+    held = read_table(folder / f"{prefix}_held.dat")
+    settle, end = stepped - 100e-6, stepped + 175e-6
     figures = {}
     for name, start, stop in (("error_before_na", settle, stepped), ("error_after_na", stepped, end)):
         figures[name] = 1e9 * largest_difference(column(dynamic, "time"), differential(dynamic),
@@ -71,11 +72,25 @@ def step(folder):
     return figures
 
 
+def step_crest(folder):
+    return step(folder, "step_crest", 275e-6)
+
+
+def trim(folder):
+    """Channel gain at the trim codes -4 and +3; gain_db is printed for each, so the row judges both."""
+    figures = {}
+    for code, file in (("m4", "trim_m4.dat"), ("p3", "trim_p3.dat")):
+        table = read_table(folder / file)
+        figures[f"gain_{code}_db"] = gain_db(column(table, "time"), column(table, "i(vinput)"), differential(table),
+                                             SIGNAL, 300e-6, 500e-6)
+    return figures
+
+
 def supply(folder):
     figures = {}
     for name, file in (("floor_rms_na", "supply_floor.dat"), ("signal_rms_na", "supply_signal.dat")):
         table = read_table(folder / file)
-        figures[name] = 1e9 * tone_rms(column(table, "time"), differential(table), TONE, 300e-6, 400e-6)
+        figures[name] = 1e9 * tone_rms(column(table, "time"), differential(table), TONE, 100e-6, 200e-6)
     figures["output_rms_na"] = max(figures["floor_rms_na"], figures["signal_rms_na"])
     return figures
 
@@ -104,8 +119,8 @@ def start(folder):
         failures += current < STARTED_UA
         vce.append(largest_vce(table, pairs))
         if case == "en_edges":
-            before = supply_current_ua(table, 280e-6, 300e-6)
-            figures["en_low_ua"] = supply_current_ua(table, 380e-6, 400e-6)
+            before = supply_current_ua(table, 130e-6, 150e-6)
+            figures["en_low_ua"] = supply_current_ua(table, 190e-6, 200e-6)
             failures += before < STARTED_UA
         if case == "vddd_absent":
             time, level = column(table, "time"), column(table, "xdut.en_h")
@@ -132,7 +147,7 @@ def noise(folder):
 
 
 BENCHES = {"channel": channel, "ac": ac, "thd": thd, "step": step, "noise": noise, "supply": supply, "idle": idle,
-           "start": start}
+           "start": start, "step_crest": step_crest, "trim": trim}
 
 
 def main(argv):
@@ -149,7 +164,11 @@ def main(argv):
         if not math.isfinite(value):
             print(f"measure.py {argv[1]}: {name} is not finite", file=sys.stderr)
             return 1
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if argv[1] == "trim":
+        for name in ("gain_m4_db", "gain_p3_db"):
+            print(f"gain_db = {figures[name]:.6g}")
     return 0
 
 
