@@ -24,8 +24,8 @@ xtrim2_buffer trim2 trim2_drive vddd 0 sg13g2_buf_1
 
 * sense current through its Norton source, and the reference current
 isense 0 source dc 0 ac {iac} sin(0 {ipk} {fsig} {tsig})
-* the step's own sine starts at tstep, at the phase step_phase, and is zero before
-bstep 0 source i={time >= tstep ? ipk2*sin(6.283185307*fsig*(time-tstep) + step_phase*3.141592654/180) : 0}
+* the step's own sine starts at tstep, at the phase step_phase, with a 10 ns edge, and is zero before
+bstep 0 source i={time >= tstep ? ipk2*sin(6.283185307*fsig*(time-tstep) + step_phase*3.141592654/180)*min(1, (time-tstep)/10n) : 0}
 vinput source iin dc 0
 rnorton iin 0 1Meg
 cnorton iin 0 2p

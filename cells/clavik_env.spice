@@ -1,4 +1,4 @@
-.subckt clavik_env sa iref bp bn ibe vdd vss
+.subckt clavik_env sa iref bp bn ibe en_h vdd vss
 
 * floor reference
 xmr0 iref iref vss vss sg13_hv_nmos w=54u l=4u ng=27 as=25.9p ad=25.9p ps=108.96u pd=108.96u $ 27 fingers, two cover the sink drain bias
@@ -9,6 +9,11 @@ xme0 ibe ibe vss vss sg13_hv_nmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u 
 xme1 pr ibe vss vss sg13_hv_nmos w=0.5u l=16u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ 1/16, about 6 na
 xme2 pr pr vdd vdd sg13_hv_pmos w=4u l=1u as=1.92p ad=1.92p ps=8.96u pd=8.96u $ wide diode, weak inversion
 xme3 vh pr vdd vdd sg13_hv_pmos w=0.5u l=4u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ 1/32, sets release time
+
+* power-down
+xmoff vh en_h vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ hold node to vdd, every output off
+xmofs sa en_h vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ keeps the attack follower off
+xmofc cf en_h vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ keeps the attack follower off
 
 * hold node
 xch vdd vh cap_cmim w=63u l=63u $ 6 pf, with the unit gates sets release near 3 ms

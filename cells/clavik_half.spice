@@ -36,7 +36,7 @@ XMC2 vdd y c2 vss sg13_hv_nmos w=10u l=0.5u as=4.8p ad=4.8p ps=20.96u pd=20.96u 
 XMC4 o y c4 vss sg13_hv_nmos w=60u l=0.5u as=28.8p ad=28.8p ps=121u pd=121u ; wide enough for 50 ua, little drain cap
 
 * time constant
-XC x rail cap_cmim w=99.3u l=99.3u ; 14.8 pf for fc near 98 khz
+XC x rail cap_cmim w=102.6u l=102.6u ; 15.8 pf puts fc at 97.6 khz, midway between the corners
 XK y vss cap_cmim w=8u l=8u ; damps the i2 loop
 
 * wire loads

@@ -16,7 +16,7 @@ xshift en_q leg0 leg1 leg2 leg3 leg4 leg5 leg6 bal0 bal1 bal2 bal3 bal4 bal5 bal
 xbias en_h th0 th1 th2 th3 th4 th5 th6 bh0 bh1 bh2 bh3 bh4 bh5 bh6 bh7
 + i2p i2n i3p i3n icm ibc ibs ibsp ibe vdd vss clavik_bias
 xsplit iin ap an sa ibsp vdd vss clavik_split
-xenv sa iref ap an ibe vdd vss clavik_env
+xenv sa iref ap an ibe en_h vdd vss clavik_env
 xcore ap an op on i2p i2n i3p i3n ibc vdd vss clavik_core
 xsub op on outp outn icm ibs vdd vss clavik_sub
 

@@ -135,7 +135,8 @@ def corner_frequency(frequency, magnitude, drop_db=3.0):
 
 
 def phase_margin(frequency, loop):
-    """Phase margin in degrees of a loop gain T, signed so that negative feedback gives T > 0 at low frequency,
+    """Phase margin in degrees of a loop gain T, signed so that negative feedback gives T > 0 at low frequency
+    (a phase within 90 degrees of zero at the lowest frequency),
     at the first frequency where |T| falls through 1."""
     magnitude = np.abs(loop)
     if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
@@ -143,7 +144,7 @@ def phase_margin(frequency, loop):
     if magnitude[0] <= 1:
         raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at the lowest frequency, so there is no crossing")
     start = math.degrees(np.angle(loop[0]))
-    if abs(start) > 45:
+    if abs(start) > 90:
         raise MeasureError(f"the loop gain starts at {start:.0f} degrees, so this is no negative-feedback loop")
     crossing = np.flatnonzero(magnitude <= 1)
     if len(crossing) == 0:

@@ -107,7 +107,7 @@ def run_loop(folder, header, netlist, loop, label, current):
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
-            "ac dec 20 10 1G",
+            "ac dec 20 0.1 1G",
             *lets,
             f"wrdata {stem}.dat {columns}",
             ".endc",

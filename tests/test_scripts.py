@@ -57,3 +57,28 @@ def test_measure_fails_on_missing_tables(tmp_path):
     assert done.returncode == 1
     assert "missing" in done.stderr
     assert " = " not in done.stdout
+
+
+def test_loop_cut_moves_the_named_terminals_and_adds_the_probes():
+    import loops
+    netlist = (".subckt amp in out vdd vss\nxm1 out in vss vss sg13_hv_nmos w=1u l=1u\n"
+               "xm2 out\n+ bias vdd vdd sg13_hv_pmos w=1u l=1u\nxm3 load out vss vss sg13_hv_nmos w=1u l=1u\n.ends amp\n")
+    copy = loops.cut(netlist, "amp", [("xm1", 0), ("xm2", 0)], "driver")
+    assert copy.startswith(".subckt loop_cut in out vdd vss")
+    assert "xm1 loop_x in vss vss" in copy and "xm2 loop_x bias vdd vdd" in copy
+    assert "xm3 load out vss vss" in copy
+    assert "vloop_z out loop_x dc 0 ac {loop_v}" in copy and "iloop_z 0 loop_x dc 0 ac {loop_i}" in copy
+    load_side = loops.cut(netlist, "amp", [("xm3", 1)], "load")
+    assert "xm3 load loop_y vss vss" in load_side and "vloop_z loop_y out dc 0 ac {loop_v}" in load_side
+
+
+def test_loop_cut_refuses_a_missing_instance_or_two_nets():
+    import loops
+    netlist = ".subckt amp in out vss\nxm1 out in vss vss sg13_hv_nmos\nxm2 in in vss vss sg13_hv_nmos\n.ends amp\n"
+    with pytest.raises(loops.MeasureError):
+        loops.cut(netlist, "amp", [("xm9", 0)], "driver")
+    with pytest.raises(loops.MeasureError):
+        loops.cut(netlist, "amp", [("xm1", 0), ("xm2", 0)], "driver")
+    with pytest.raises(loops.MeasureError):
+        loops.retarget("xa in out vss other\n", "xa", "amp")
+    assert loops.retarget("xa in out vss amp\n", "xa", "amp") == "xa in out vss loop_cut\n"
