@@ -4,7 +4,7 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 CONFIG := signoff/clavik.toml
 
-.PHONY: all deps ctrl probes channel test signoff clean
+.PHONY: all deps ctrl probes channel test signoff plots clean
 
 all: ctrl probes
 
@@ -44,3 +44,8 @@ signoff: deps ctrl probes
 
 clean:
 	rm -rf build
+
+# datasheet curves from the last sign-off run's tables
+plots:
+	$(PYTHON) scripts/plot_datasheet.py --ac build/signoff/clavik/spec/ac/tt/ac.dat \
+	  --thd build/signoff/clavik/spec/thd/tt/thd.dat --label "$(LABEL)" -o doc

@@ -7,6 +7,6 @@ clavik idle supply current, en high, no input, envelope at its floor
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 400u 0 1u
+tran 10n 400u 0 200n
 wrdata idle.dat i(vsupply) i(vlogic)
 .endc

@@ -26,7 +26,7 @@ XQ42 c4 y2 rail vss npn13G2 Nx=1 selft=0 ; unit of four, matches q1
 XQ43 c4 y2 rail vss npn13G2 Nx=1 selft=0 ; unit of four, matches q1
 XQ44 c4 y2 rail vss npn13G2 Nx=1 selft=0 ; unit of four, matches q1
 
-* beta helper
+* base-current follower
 XMS y y c3 vss sg13_hv_nmos w=80u l=0.5u as=38.4p ad=38.4p ps=161u pd=161u ; same as follower so q3 sits at one vbe
 XMF vdd y y2 vss sg13_hv_nmos w=80u l=0.5u as=38.4p ad=38.4p ps=161u pd=161u ; wide and short to keep y low
 XMP y2 ibc vss vss sg13_hv_nmos w=1u l=4u as=0.48p ad=0.48p ps=2.96u pd=2.96u ; copy of ibc

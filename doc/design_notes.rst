@@ -55,16 +55,56 @@ clavik_ctrl
 Figures at the typical corner
 -----------------------------
 
-FIGURES_TABLE
+The sign-off run of commit d04f486 in a fresh clone gave, at tt on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Range over the corners
+   * - channel gain_db
+     - 0.151 dB
+     - 0.059 to 0.231 dB
+   * - gain_held_db - gain_floor_db
+     - -0.372 dB
+     - -0.366 to -0.370 dB
+   * - ac f3db_khz
+     - 97.7 kHz
+     - 80.8 to 119.0 kHz
+   * - thd thd_db
+     - -57.6 dB
+     - -56.0 to -59.3 dB
+   * - thd output currents
+     - 2.02 to 21.86 uA
+     - 0.95 to 23.34 uA
+   * - noise input_rms_na
+     - 0.548 nA
+     - 0.520 to 0.591 nA
+   * - noise sub_share_na
+     - 0.304 nA
+     - 0.296 to 0.323 nA
+   * - loops phase_margin_deg
+     - 50.2 deg
+     - 49.4 to 50.8 deg
+   * - trim gain_db at c = -4 and +3
+     - 0.167 and 0.128 dB
+     - tt only
+   * - idle supply_ua
+     - 32.0 uA
+     - tt only (single bench run after the fix below)
+
+The step bench without mismatch (`signoff sim signoff/clavik.toml step --corner tt --samples 0`, before the
+capacitor change) gave 80 nA before the step and 857 nA after it.
 
 Departures from the plan
 ------------------------
 
-The first full run put the untrimmed cutoff at 105.0 kHz at tt, 127.9 kHz at fast and 86.4 kHz at slow on
-the schematic, although the core alone with ideal currents gave 98.5 kHz. The difference comes from the
-currents that clavik_bias delivers into X and Y, where the effective I3 is the difference of two separately
-mirrored currents. The capacitor of each half was raised from 14.8 to 15.8 pF, which puts the cutoff midway
-between the corner limits (ac bench, schematic, AC_AFTER). The corners leave under 1 % of margin on each side,
+The first full run put the untrimmed cutoff at 105.0 kHz at tt and 127.9 kHz at fast on the schematic, and
+86.4 kHz at slow once its operating point converged, although the core alone with ideal currents gave
+98.5 kHz. The most likely cause is the currents that clavik_bias delivers into X and Y, where the effective I3
+is the difference of two separately mirrored currents. No run has isolated it. The capacitor of each half was raised from 14.8 to 15.8 pF, which puts the cutoff midway
+between the corner limits (ac bench, schematic, 80.8, 97.7 and 119.0 kHz at slow, tt and fast). The corners leave under 1 % of margin on each side,
 as the design review predicted, and the extracted core will lower the cutoff further, so the trim or a smaller
 spread of I3 over the corners will be needed.
 
@@ -73,8 +113,8 @@ The idle current is 32.0 uA against the 34.9 uA of the plan, mainly because clav
 0.40 nA (0.35 nA planned) and the subtractor 0.30 nA.
 
 The input nodes of the halves sit at 1.17 to 1.19 V at tt and fall to about 0.91 V at fast at the floor, below
-the 1.2 V first agreed between the blocks. The splitter's and the detector's outputs were checked down to that
-level.
+the 1.2 V first agreed between the blocks. The whole channel works at fast, but the compliance of the
+splitter's and the detector's outputs at that level was not checked on its own.
 
 Design failures
 ---------------
@@ -112,7 +152,12 @@ Time step too small when the bias starts.
    five times faster than with reltol 1e-4 and a 20 ns ceiling, and gave the same THD (-57.50 against
    -57.49 dB) and gain (within 1e-4 dB) over one cycle at tt. In the start bench the run still stops as vddd
    crosses about 0.64 V, where the shifters and the bias switch together, unless the default trtol and a 100 ns
-   ceiling are used there. That is the slowest bench, and the cause has not been found.
+   ceiling are used there. With rshunt=1e12 added the start bench stops already in the first case, at the vddd
+ramp. The start bench therefore prints no figure yet, and the cause has not been found.
+
+Idle bench stopped at the rising edge of en.
+   In the sign-off run above, the idle bench with a 1 us time-step ceiling stopped with a time step too small
+   at 11.4 us, as en_h rose. Its ceiling is now 200 ns, like the other transient benches, and it gives 32.0 uA.
 
 Noise bench counted the ADC's own noise.
    The first noise run gave 0.84 nA, of which 0.64 nA was the thermal noise of the two 10 kohm loads. The loads
@@ -195,8 +240,8 @@ machine, which include the operating point and every run of the deck.
      - 15 min 35 s
    * - start
      - eight transients, 5.0 ms in all, with a 100 ns ceiling
-     - START_TIME
+     - stops with a time step too small; up to 25 min at a corner before it stops
 
 A whole sign-off run holds about 75 deck runs, and the sampled step and supply rows alone take about 160 CPU
-minutes, so CI takes about CI_TIME on 8 cores, more than the 30 minutes aimed at. The time per step of the
+minutes, so CI takes about an hour (the spec check alone took 2655 s in the run above) on 8 cores, more than the 30 minutes aimed at. The time per step of the
 whole channel is about 35 ms, against the 8 ms that the plan assumed.

@@ -43,8 +43,8 @@ and the test or run that covers it. "Run" states whether that test has been run 
        the gain at a 25 uA envelope 0.78 to 0.88 of the gain at the floor, so I_b no longer cancels (step
        error 0.56 to 0.94 uA without mismatch).
      - Serious
-     - The loop transistors Q3 and Q4 of each half take their base current from a source follower (beta
-       helper), never from the I2 or I3 nodes.
+     - The loop transistors Q3 and Q4 of each half take their base current from a source follower, never
+       from the I2 or I3 nodes.
      - channel bench repeated with the envelope held (iref at 125 uA), printing gain_held_db beside
        gain_floor_db; step bench with mismatch off and on
      - Run: gain_held_db - gain_floor_db is -0.37 dB at every corner, against 0.3 dB; open.

@@ -25,7 +25,7 @@ LOOPS = [
     ("split_main", "clavik_split", [("xls1", 2), ("xls1", 3), ("xtl1", 0)], "driver", "xdut.xsplit"),
     ("split_regulator", "clavik_split", [("xls3", 2), ("xls3", 3), ("xtl3", 0)], "driver", "xdut.xsplit"),
     ("bias_ptat", "clavik_bias", [("xn11", 1)], "load", "xdut.xbias"),
-    ("core_helper", "clavik_half", [("xmf", 2), ("xmp", 0)], "driver", "xdut.xcore.xhalfp"),
+    ("core_follower", "clavik_half", [("xmf", 2), ("xmp", 0)], "driver", "xdut.xcore.xhalfp"),
 ]
 
 INPUTS = {"floor": "0", "plus20u": "20u", "minus20u": "-20u"}

@@ -27,7 +27,41 @@ the filtered input, into 10 kohm and 2 pF.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic with estimated wire loads; nothing is extracted yet. The table is the
+spec/table.md of the sign-off run (`signoff run signoff/clavik.toml`) of commit d04f486 in a fresh clone. In
+that run the idle bench stopped with a time step too small when en rose; after its time-step ceiling was
+lowered to 200 ns, `signoff sim signoff/clavik.toml idle --corner tt` gave the 32.0 uA shown. Rows that are not
+measured have no bench yet or stop in simulation, and signoff/pending gives the reason for each.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| channel gain at 10 kHz, 2 uA peak, typical | at least -1, at most 1 | 0.15123 | dB | tt | 0.15123 | 0.15123 | met on the schematic |
+| channel gain at 10 kHz, 2 uA peak | at least -1, at most 1 | 0.2314 | dB | fast | 0.059146 | 0.2314 | met on the schematic |
+| -3 dB frequency, untrimmed, core extracted | at least 80, at most 120 | 80.818 | kHz | slow | 80.818 | 119 | met on the schematic |
+| THD at 10 kHz, 20 uA peak | at most -40 | -55.978 | dB | slow | -59.342 | -55.978 | met on the schematic |
+| output error for a 200 nA to 20 uA step against a held 20 uA bias, with mismatch | at most 200 |  | nA |  |  |  | not measured |
+| input-referred noise over 100 kHz, envelope at its floor, core extracted | at most 1 | 0.59077 | nA | fast | 0.52003 | 0.59077 | met on the schematic |
+| differential output for 10 mV rms at 1 MHz on the supply, with mismatch | at most 10 | 41.133 | nA | slow sample 2 | 9.7927 | 41.133 | missed on the schematic |
+| idle supply current | at most 40 | 32.043 | uA | tt | 32.043 | 32.043 | met on the schematic (single bench run, see below) |
+| 20 uA peak sine over the noise at the envelope floor, on the model | at least 80 |  | dB |  |  |  | not measured |
+| cutoff error after trim, on the model | at most 5 |  | % |  |  |  | not measured (stretch) |
+| model against transistors, gain at 10 kHz | at most 0.5 |  | dB |  |  |  | not measured |
+| largest npn13G2 collector-emitter voltage over supply ramps and enable | at most 1.2 |  | V |  |  |  | not measured |
+| largest npn13G2 collector-emitter voltage at full-scale input | at most 1.2 | 1.2503 | V | slow | 0.89862 | 1.2503 | missed on the schematic |
+| supply ramps and enable edges after which the bias did not start | at most 0 |  |  |  |  |  | not measured |
+| least phase margin of every feedback loop, at the floor and at full scale | at least 45 | 49.37 | deg | fast | 49.37 | 50.79 | met on the schematic |
+| self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
+| unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| channel gain at 10 kHz, 2 uA peak, at the trim codes -4 and +3 | at least -1, at most 1 | 0.16654 | dB | tt | 0.12792 | 0.16654 | met on the schematic |
+| output error for a 200 nA to 20 uA step at the crest against a held 20 uA bias | at most 200 |  | nA |  |  |  | not measured |
+
+![Channel response at the envelope floor](doc/response.png)
+
+![Input and outputs at 20 uA peak](doc/full_scale.png)
+
 
 ## Pins
 
