@@ -26,12 +26,12 @@ clavik_split
    pin near 50 mV. The amplifier drives the NMOS sink directly and the PMOS source through a follower and a
    translinear loop, with about 180 nA of quiescent current in each. NMOS replicas have their drains held at the
    pin's voltage by a second amplifier, and PMOS replicas share the main device's cascode. Cascoded mirrors combine
-   the copies into +i, -i and |i|/4.
+   the copies into +i, -i and \|i\|/4.
 
 clavik_env
    The hold node carries 6 pF of cap_cmim and the gates of the PMOS output units. Two current comparators, one on
-   |i|/4 and one on the floor (iref/25), each charge the hold node through a PMOS attack diode, which passes only
-   the excess current. A current of about 0.2 nA releases it. Two outputs of five units each give I_b = 5 |i|/4
+   \|i\|/4 and one on the floor (iref/25), each charge the hold node through a PMOS attack diode, which passes only
+   the excess current. A current of about 0.2 nA releases it. Two outputs of five units each give I_b = 5 \|i\|/4
    peak, or 200 nA at the floor.
 
 clavik_half and clavik_core
@@ -152,8 +152,8 @@ Time step too small when the bias starts.
    five times faster than with reltol 1e-4 and a 20 ns ceiling, and gave the same THD (-57.50 against
    -57.49 dB) and gain (within 1e-4 dB) over one cycle at tt. In the start bench the run still stops as vddd
    crosses about 0.64 V, where the shifters and the bias switch together, unless the default trtol and a 100 ns
-   ceiling are used there. With rshunt=1e12 added the start bench stops already in the first case, at the vddd
-ramp. The start bench therefore prints no figure yet, and the cause has not been found.
+   ceiling are used there. With rshunt=1e12 added, the start bench stops in some ramp cases as well, so it
+   prints no figure yet, and the cause has not been found.
 
 Idle bench stopped at the rising edge of en.
    In the sign-off run above, the idle bench with a 1 us time-step ceiling stopped with a time step too small
@@ -178,7 +178,7 @@ Gain at the floor 0.37 dB above the gain with the envelope held.
 Step error after the step, without mismatch.
    The step bench at tt without mismatch gives 80 nA before the step and 857 nA in the first 5 us after it, then
    under 1 nA. The detector takes about 4.6 us to follow a step at a zero crossing, and half N is starved until
-   it does. A direct k|i| path into I_b is listed in signoff/pending.
+   it does. A direct k\|i\| path into I_b is listed in signoff/pending.
 
 Supply tone at full scale.
    At tt without mismatch the 1 MHz tone gives 1.2 nA at the floor and 25.2 nA with 20 uA at 10 kHz. The cause is

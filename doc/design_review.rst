@@ -98,7 +98,7 @@ and the test or run that covers it. "Run" states whether that test has been run 
      - A step at a zero crossing hides the detector's attack delay; at the crest each nanosecond of lag costs
        about 6 nA of output error.
      - Serious
-     - A direct k|i| path into I_b in parallel with the peak hold, with a lag below 30 ns; not built yet.
+     - A direct k\|i\| path into I_b in parallel with the peak hold, with a lag below 30 ns; not built yet.
      - step_crest bench at tt (row envelope_step_crest), the step applied at the crest
      - Still open and listed.
    * - C4

@@ -42,7 +42,7 @@ measured have no bench yet or stop in simulation, and signoff/pending gives the 
 | output error for a 200 nA to 20 uA step against a held 20 uA bias, with mismatch | at most 200 |  | nA |  |  |  | not measured |
 | input-referred noise over 100 kHz, envelope at its floor, core extracted | at most 1 | 0.59077 | nA | fast | 0.52003 | 0.59077 | met on the schematic |
 | differential output for 10 mV rms at 1 MHz on the supply, with mismatch | at most 10 | 41.133 | nA | slow sample 2 | 9.7927 | 41.133 | missed on the schematic |
-| idle supply current | at most 40 | 32.043 | uA | tt | 32.043 | 32.043 | met on the schematic (single bench run, see below) |
+| idle supply current | at most 40 | 32.043 | uA | tt | 32.043 | 32.043 | met on the schematic (single bench run, see above) |
 | 20 uA peak sine over the noise at the envelope floor, on the model | at least 80 |  | dB |  |  |  | not measured |
 | cutoff error after trim, on the model | at most 5 |  | % |  |  |  | not measured (stretch) |
 | model against transistors, gain at 10 kHz | at most 0.5 |  | dB |  |  |  | not measured |
