@@ -4,7 +4,7 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 CONFIG := signoff/clavik.toml
 
-.PHONY: all deps ctrl probes channel test signoff plots clean
+.PHONY: all deps ctrl probes channel test signoff plots clean crossings
 
 all: ctrl probes
 
@@ -49,3 +49,20 @@ clean:
 plots:
 	$(PYTHON) scripts/plot_datasheet.py --ac build/signoff/clavik/spec/ac/tt/ac.dat \
 	  --thd build/signoff/clavik/spec/thd/tt/thd.dat --label "$(LABEL)" -o doc
+
+# the crossings of the supply, temperature and process ranges, outside CI; one bench per job, its corners in turn
+CROSSINGS := slow_cold_high fast_hot_low wcs_ff_hot bcs_ss_cold
+CROSSING_BENCHES := ac noise idle thd
+
+crossings: deps ctrl probes
+	mkdir -p build/crossings
+	$(MAKE) -j4 $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_BENCHES)))
+	cat $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_BENCHES)))
+
+build/crossings/%.txt: FORCE
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $* --corner $$corner 2>&1 | grep -E "^$* |^row " || echo "$* $$corner: no figure"; \
+	done > $@
+
+.PHONY: FORCE
+FORCE:
