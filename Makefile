@@ -4,7 +4,7 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 CONFIG := signoff/clavik.toml
 
-.PHONY: all deps ctrl probes channel test signoff plots clean
+.PHONY: all deps ctrl probes gds channel test signoff plots clean
 
 all: ctrl probes
 
@@ -31,6 +31,16 @@ probes: benches/npn_probes.inc
 
 benches/npn_probes.inc: $(wildcard cells/*.spice) scripts/npn_probes.py
 	$(PYTHON) scripts/npn_probes.py --cells cells -o $@
+
+# drawn core, from the kit's cells and pcells
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+gds: build/gds/clavik_core.gds
+
+build/gds/clavik_core.gds: layout/clavik_core.py
+	mkdir -p build/gds
+	klayout -zz -r layout/clavik_core.py
 
 # the whole channel at the typical corner
 channel: deps ctrl probes

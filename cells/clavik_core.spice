@@ -17,6 +17,4 @@ XMB ibc ibc vss vss sg13_hv_nmos w=1u l=4u as=0.48p ad=0.48p ps=2.96u pd=2.96u ;
 * halves
 XHALFP ap op i2p i3p rail ibc vdd vss clavik_half
 XHALFN an on i2n i3n rail ibc vdd vss clavik_half
-
-XWR rail vss cparasitic c=20f ; estimated wire load
 .ends clavik_core

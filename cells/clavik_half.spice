@@ -36,12 +36,9 @@ XMC2 vdd y c2 vss sg13_hv_nmos w=10u l=0.5u as=4.8p ad=4.8p ps=20.96u pd=20.96u 
 XMC4 o y c4 vss sg13_hv_nmos w=60u l=0.5u as=28.8p ad=28.8p ps=121u pd=121u ; wide enough for 50 ua, little drain cap
 
 * time constant
-XC x rail cap_cmim w=102.6u l=102.6u ; 15.8 pf puts fc at 97.6 khz, midway between the corners
+XC1 x rail cap_cmim w=51.3u l=51.3u ; unit of four, 15.8 pf in all (102.6 um square) puts fc at 97.6 khz
+XC2 x rail cap_cmim w=51.3u l=51.3u ; unit of four, 15.8 pf in all (102.6 um square) puts fc at 97.6 khz
+XC3 x rail cap_cmim w=51.3u l=51.3u ; unit of four, 15.8 pf in all (102.6 um square) puts fc at 97.6 khz
+XC4 x rail cap_cmim w=51.3u l=51.3u ; unit of four, 15.8 pf in all (102.6 um square) puts fc at 97.6 khz
 XK y vss cap_cmim w=8u l=8u ; damps the i2 loop
-
-* wire loads
-XW1 y vss cparasitic c=10f ; estimated wire load
-XW2 x vss cparasitic c=20f ; estimated wire load
-XW3 y2 vss cparasitic c=10f ; estimated wire load
-XW4 a vss cparasitic c=10f ; estimated wire load
 .ends clavik_half

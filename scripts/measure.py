@@ -35,13 +35,17 @@ def channel(folder):
     return figures
 
 
-def ac(folder):
-    table = read_table(folder / "ac.dat")
+def ac(folder, file="ac.dat"):
+    table = read_table(folder / file)
     frequency = column(table, "frequency")
     real = column(table, "re_out")
     imaginary = column(table, "im_out")
     return {"f3db_khz": corner_frequency(frequency, np.hypot(real, imaginary)) / 1e3,
             "dc_gain_db": 20 * math.log10(math.hypot(real[0], imaginary[0]))}
+
+
+def core(folder):
+    return ac(folder, "core.dat")
 
 
 def thd(folder):
@@ -146,7 +150,7 @@ def noise(folder):
     return figures
 
 
-BENCHES = {"channel": channel, "ac": ac, "thd": thd, "step": step, "noise": noise, "supply": supply, "idle": idle,
+BENCHES = {"channel": channel, "ac": ac, "core": core, "thd": thd, "step": step, "noise": noise, "supply": supply, "idle": idle,
            "start": start, "step_crest": step_crest, "trim": trim}
 
 

@@ -1,4 +1,6 @@
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -159,3 +161,34 @@ def test_middlebrook_recovers_a_known_loop_with_loading():
     assert 0 < margin < 90
     with pytest.raises(measure.MeasureError):
         measure.middlebrook(voltage_x, np.zeros_like(voltage_y), current_z)
+
+
+def run_core_bench_script(folder):
+    script = Path(__file__).resolve().parent.parent / "scripts" / "measure.py"
+    return subprocess.run([sys.executable, str(script), "core"], capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
+
+
+def write_core_table(folder, corner, gain):
+    frequency = np.logspace(3, 7, 161)
+    response = gain / (1 + 1j * frequency / corner)
+    rows = "\n".join(f"{f:.9e} {r.real:.9e} {r.imag:.9e}" for f, r in zip(frequency, response))
+    write(folder / "core.dat", f"frequency re_out im_out\n{rows}\n")
+
+
+def test_core_bench_prints_the_corner_of_a_known_response(tmp_path):
+    for corner in (90e3, 45e3):
+        write_core_table(tmp_path, corner, 2.0)
+        result = run_core_bench_script(tmp_path)
+        assert result.returncode == 0, result.stderr
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        assert float(figures["f3db_khz"]) == pytest.approx(corner / 1e3, rel=0.01)
+        assert float(figures["dc_gain_db"]) == pytest.approx(20 * math.log10(2.0), abs=0.01)
+
+
+def test_core_bench_fails_on_missing_or_garbled_table(tmp_path):
+    result = run_core_bench_script(tmp_path)
+    assert result.returncode != 0 and "f3db_khz" not in result.stdout
+    write(tmp_path / "core.dat", "frequency re_out im_out\n1e3 1.0 nan\n2e3 0.5 0.1\n")
+    result = run_core_bench_script(tmp_path)
+    assert result.returncode != 0 and "f3db_khz" not in result.stdout
