@@ -155,9 +155,10 @@ for ch, plist in pins.items():
         else:
             hwire("m3", min(xs), max(xs), ty)
 
-# capacitor units, each half 4 x 51.3 um square (15.79 pF), interleaved a b b a / b a a b
+# capacitor units, each half 4 x 51.3 um square (15.79 pF), interleaved a b b a / b a a b;
+# the 8 um gaps keep the top plates of the two halves from coupling
 CAP_SIDE = 51.3
-CAP_PITCH = CAP_SIDE + 2.0
+CAP_PITCH = CAP_SIDE + 8.0
 CAP_GAP = 6.0
 cap_x0 = array_x0 - 8.0 - 4 * CAP_PITCH
 cap_unit = pcell("cmim", w="51.3u", l="51.3u")
