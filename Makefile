@@ -4,7 +4,7 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 CONFIG := signoff/clavik.toml
 
-.PHONY: all deps ctrl probes gds channel test signoff plots clean
+.PHONY: all deps ctrl probes gds png channel test signoff plots clean
 
 all: ctrl probes
 
@@ -41,6 +41,11 @@ gds: build/gds/clavik_core.gds
 build/gds/clavik_core.gds: layout/clavik_core.py
 	mkdir -p build/gds
 	klayout -zz -r layout/clavik_core.py
+
+png: doc/core_layout.png
+
+doc/core_layout.png: build/gds/clavik_core.gds layout/core_png.py
+	klayout -zz -r layout/core_png.py
 
 # the whole channel at the typical corner
 channel: deps ctrl probes
