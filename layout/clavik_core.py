@@ -94,10 +94,10 @@ TRUNKS = ["rail", "vss", "ap", "an", "c2p", "c2n", "c3p", "c3n", "c4p", "c4n", "
           "i2p", "i2n", "op", "on", "vdd", "ibc"]
 
 # vertical plan of the hbt array, the x tracks at the centre
-GAP = {"ch12": 3.4}
-row_y = [-21.89, -6.73, 6.73, 21.89]
-channel_y = {"bot": -25.22 - 0.5 - 2.4, "ch01": -14.31, "ch12": 0.0, "ch23": 14.31, "top": 25.22 + 0.5 + 2.4}
-CH12_ORDER = ["i3p", "vss", "y2p", "ap", "an", "y2n", "rail", "i3n"]
+# the x tracks keep an empty slot to their neighbours to hold their sidewall capacitance down
+row_y = [-22.69, -7.53, 7.53, 22.69]
+channel_y = {"bot": -26.02 - 0.5 - 2.4, "ch01": -15.11, "ch12": 0.0, "ch23": 15.11, "top": 26.02 + 0.5 + 2.4}
+CH12_ORDER = ["i3p", None, "vss", "y2p", "ap", "an", "y2n", "rail", None, "i3n"]
 
 npn = None
 kit = pya.Layout()
@@ -139,6 +139,8 @@ for ch, plist in pins.items():
     if ch == "ch12":
         names = CH12_ORDER
     for k, net in enumerate(names):
+        if net is None:
+            continue
         track_y[(ch, net)] = channel_y[ch] + (k - (len(names) - 1) / 2) * TRACK
 
 for ch, plist in pins.items():
@@ -155,24 +157,25 @@ for ch, plist in pins.items():
         else:
             hwire("m3", min(xs), max(xs), ty)
 
-# capacitor units, each half 4 x 51.3 um square (15.79 pF), interleaved a b b a / b a a b;
-# the 8 um gaps keep the top plates of the two halves from coupling
-CAP_SIDE = 51.3
-CAP_PITCH = CAP_SIDE + 8.0
+# capacitor units, each half two of 102.6 x 51.3 um (15.79 pF), cross-coupled a b / b a;
+# two large units keep the top-plate perimeter, and its fringe on x, short
+CAP_W = 102.6
+CAP_H = 51.3
+CAP_PITCH = CAP_W + 8.0
 CAP_GAP = 6.0
-cap_x0 = array_x0 - 8.0 - 4 * CAP_PITCH
-cap_unit = pcell("cmim", w="51.3u", l="51.3u")
-cap_pattern = [["i3p", "i3n", "i3n", "i3p"], ["i3n", "i3p", "i3p", "i3n"]]
+cap_x0 = array_x0 - 8.0 - 2 * CAP_PITCH
+cap_unit = pcell("cmim", w="102.6u", l="51.3u")
+cap_pattern = [["i3p", "i3n"], ["i3n", "i3p"]]
 x_tab_min = {}
 for r in range(2):
-    y0 = -CAP_GAP - CAP_SIDE if r == 0 else CAP_GAP
-    for c in range(4):
+    y0 = -CAP_GAP - CAP_H if r == 0 else CAP_GAP
+    for c in range(2):
         x0 = cap_x0 + c * CAP_PITCH
         place(cap_unit, x0, y0)
         net = cap_pattern[r][c]
-        tx = x0 + CAP_SIDE / 2 + (-10.0 if r == 0 else 10.0)
+        tx = x0 + CAP_W / 2 + (20.0 if r == 0 else 30.0)
         ty = track_y[("ch12", net)]
-        inner = y0 + CAP_SIDE - 10.0 if r == 0 else y0 + 10.0
+        inner = y0 + CAP_H - 10.0 if r == 0 else y0 + 10.0
         edge = ty + 0.63 if r == 0 else ty - 0.63
         box("tm1", tx - 1.0, inner, tx + 1.0, edge)
         box("topvia1", tx - 0.21, ty - 0.21, tx + 0.21, ty + 0.21)
@@ -181,9 +184,9 @@ for r in range(2):
         x_tab_min[net] = min(x_tab_min.get(net, tx), tx)
 
     # bottom plates joined into one rail strip for the row
-    box("m5", cap_x0 - 0.6, y0 - 0.6, cap_x0 + 3 * CAP_PITCH + CAP_SIDE + 0.6, y0 + CAP_SIDE + 0.6)
-    rail_y = y0 + 8.0 if r == 0 else y0 + CAP_SIDE - 8.0
-    feed_x = cap_x0 + 3 * CAP_PITCH + CAP_SIDE + 0.3
+    box("m5", cap_x0 - 0.6, y0 - 0.6, cap_x0 + CAP_PITCH + CAP_W + 0.6, y0 + CAP_H + 0.6)
+    rail_y = y0 + 8.0 if r == 0 else y0 + CAP_H - 8.0
+    feed_x = cap_x0 + CAP_PITCH + CAP_W + 0.3
     stack(feed_x, rail_y, "m3", "m5")
     to_trunk("rail", feed_x, rail_y)
 
