@@ -35,8 +35,6 @@ def via(lower, cut, upper, x, y):
 
 STACK = [("m1", "via1", "m2"), ("m2", "via2", "m3"), ("m3", "via3", "m4"), ("m4", "via4", "m5")]
 ORDER = ["m1", "m2", "m3", "m4", "m5"]
-
-
 trunk_span = {}
 
 
@@ -99,7 +97,6 @@ row_y = [-22.69, -7.53, 7.53, 22.69]
 channel_y = {"bot": -26.02 - 0.5 - 2.4, "ch01": -15.11, "ch12": 0.0, "ch23": 15.11, "top": 26.02 + 0.5 + 2.4}
 CH12_ORDER = ["i3p", None, "vss", "y2p", "ap", "an", "y2n", "rail", None, "i3n"]
 
-npn = None
 kit = pya.Layout()
 kit.read(kit_gds)
 npn = ly.create_cell("npn13G2")
@@ -148,8 +145,8 @@ for ch, plist in pins.items():
         ty = track_y[(ch, net)]
         vwire("m2", x, y, ty)
         via("m2", "via2", "m3", x, ty)
-    for (c2, net), ty in track_y.items():
-        if c2 != ch:
+    for (channel, net), ty in track_y.items():
+        if channel != ch:
             continue
         xs = [x for n2, x, _ in plist if n2 == net]
         if net in trunk_x:
@@ -265,10 +262,10 @@ def half_devices(y, half):
     return y
 
 
-y_end = half_devices(33.0, "P")
-y_start = -33.0 - 90.0
-y_mid = half_devices(y_start, "N")
-y_mid = mos(y_mid, 1.0, 4.0, 1, "ibc", "ibc", "vss")
+# half p above the array, half n and the shared follower bias below it
+half_devices(33.0, "P")
+bottom = half_devices(-123.0, "N")
+mos(bottom, 1.0, 4.0, 1, "ibc", "ibc", "vss")
 
 for net, (low, high) in trunk_span.items():
     vwire("m4", trunk_x[net], low, high, 0.4)
