@@ -48,13 +48,13 @@ doc/core_layout.png: build/gds/clavik_core.gds layout/core_png.py
 	klayout -zz -r layout/core_png.py
 
 # the whole channel at the typical corner
-channel: deps ctrl probes
+channel: deps ctrl probes gds
 	signoff sim $(CONFIG) channel --corner tt
 
 test: deps ctrl probes
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps ctrl probes
+signoff: deps ctrl probes gds
 	signoff run $(CONFIG)
 
 clean:
