@@ -172,12 +172,23 @@ def vce_pairs(path):
     return pairs
 
 
+def probed_node(table, name):
+    """A probed node's values. In an extracted block the hierarchy below the block is flat (x1.x2.n is x1.x2_n),
+    so the deepest dotted name that the table holds is taken."""
+    if name == "0":
+        return np.zeros(len(column(table, "time")))
+    parts = name.split(".")
+    for flat in range(len(parts)):
+        candidate = ".".join(parts[:len(parts) - flat - 1] + ["_".join(parts[len(parts) - flat - 1:])])
+        if canonical(candidate) in table:
+            return table[canonical(candidate)]
+    raise MeasureError(f"no column {name}, flat or hierarchical")
+
+
 def largest_vce(table, pairs):
     """Largest collector-emitter voltage over the run and over every probed device."""
     def node(name):
-        if name == "0":
-            return np.zeros(len(column(table, "time")))
-        return column(table, name)
+        return probed_node(table, name)
     return max(float(np.max(node(collector) - node(emitter))) for collector, emitter in pairs)
 
 

@@ -129,6 +129,19 @@ def test_largest_vce_in_both_orders(tmp_path):
         measure.vce_pairs(write(tmp_path / "none.inc", "* nothing\n"))
 
 
+def test_largest_vce_reads_an_extracted_block(tmp_path):
+    probes = write(tmp_path / "p.inc", ".save v(xdut.xcore.xhalfp.c2) $ vce xdut.xcore.xhalfp.c2 xdut.xcore.rail q\n")
+    pairs = measure.vce_pairs(probes)
+    flat = {"time": np.array([0.0, 1.0]), "xdut.xcore.xhalfp_c2": np.array([1.1, 1.4]),
+            "xdut.xcore.rail": np.array([0.6, 0.5])}
+    assert measure.largest_vce(flat, pairs) == pytest.approx(0.9)
+    both = dict(flat, **{"xdut.xcore.xhalfp.c2": np.array([0.9, 0.8])})
+    assert measure.largest_vce(both, pairs) == pytest.approx(0.3)
+    del flat["xdut.xcore.xhalfp_c2"]
+    with pytest.raises(measure.MeasureError):
+        measure.largest_vce(flat, pairs)
+
+
 def test_noise_totals_keep_devices_and_drop_their_generators(tmp_path):
     text = ("inoise_total = 5e-10\n"
             "inoise_total_n.xdut.xsub.xm1.nsg13_hv_pmos = 3e-10\n"
