@@ -1,6 +1,6 @@
 clavik core cutoff, its currents from the bias block, untrimmed, inputs at the envelope floor
 .include ../cells/clavik_bias.spice
-.param ifloor=200n level_drop=0.9
+.param ifloor=200n level_drop=0.6
 
 vsupply vdd 0 dc {vdd}
 

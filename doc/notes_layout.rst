@@ -120,7 +120,7 @@ took 29 s of wall-clock time and 72 s of CPU time (68.4 s user, 3.7 s system).
 
 The core bench (benches/core.sp) drives the extracted core from the schematic of clavik_bias with en_h at vdd,
 trim legs th0 to th2 on (trim 000) and the balance code at 128. Each input takes 200 nA from a bench source,
-the signal is a small current into ap and its inverse into an, and op and on feed a node 0.9 V below vdd, the
+the signal is a small current into ap and its inverse into an, and op and on feed a node 0.6 V below vdd, the
 level of the subtractor's input diodes.
 
 .. list-table::

@@ -51,6 +51,18 @@ def test_probes_follow_the_hierarchy(tmp_path):
     assert len(lines) == 4
 
 
+def test_probes_also_name_the_nodes_of_an_extracted_block(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "a.spice").write_text(".subckt half in out vss\nxq1 out in p vss npn13G2 Nx=1\n.ends\n"
+                                   ".subckt core i o vss\nxh1 i o vss half\n.ends\n"
+                                   ".subckt top i o vss\nxc i o vss core\n.ends\n")
+    out = tmp_path / "probes.inc"
+    npn_probes.main(["--cells", str(cells), "--top", "top", "--nodes", "n1 n2 0", "-o", str(out)])
+    line = out.read_text().splitlines()[1]
+    assert line.startswith(".save v(n2) v(xdut.xc.xh1.p) v(xdut.xc.xh1_p) $ vce n2 xdut.xc.xh1.p xdut.xc.xh1.xq1")
+
+
 def test_measure_fails_on_missing_tables(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), "channel"], capture_output=True,
                           text=True, env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
