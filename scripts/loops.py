@@ -28,7 +28,33 @@ LOOPS = [
     ("core_follower", "clavik_half", [("xmf", 2), ("xmp", 0)], "driver", "xdut.xcore.xhalfp"),
 ]
 
+# an extracted block is flat and its devices are renamed, so there a loop's terminals are found by their nets:
+# the cell and path of the copy, the net that is cut, and (other channel net, gate net) of each device moved
+EXTRACTED = {"core_follower": ("clavik_core", "xdut.xcore", "xhalfp_y2", [("vdd", "i2p"), ("vss", "ibc")])}
+
 INPUTS = {"floor": "0", "plus20u": "20u", "minus20u": "-20u"}
+
+
+def terminals_on(netlist, cell, net, devices):
+    """(instance, terminal) of every MOS finger in cell whose drain or source is on net, with the other channel
+    terminal and the gate on one of the (net, gate) pairs of devices."""
+    pattern = re.compile(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*")
+    body = pattern.search(netlist)
+    if not body:
+        raise MeasureError(f"no .subckt {cell} in the netlist")
+    found = []
+    for line in re.sub(r"\n\+", " ", body[0]).split("\n"):
+        words = line.split()
+        nodes = [word.lower() for word in words[1:] if "=" not in word]
+        if not words or not words[0].lower().startswith("x") or len(nodes) != 5 or not nodes[4].startswith("sg13_"):
+            continue
+        drain, gate, source = nodes[:3]
+        for other, gate_net in devices:
+            if gate == gate_net and {drain, source} == {net, other}:
+                found.append((words[0], 0 if drain == net else 2))
+    if not found:
+        raise MeasureError(f"no device of {cell} on {net}")
+    return found
 
 
 def cut(netlist, cell, terminals, side):
@@ -83,6 +109,9 @@ def fixture_text():
 
 def run_loop(folder, header, netlist, loop, label, current):
     name, cell, terminals, side, path = loop
+    if not re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\b", netlist) and name in EXTRACTED:
+        cell, path, net, devices = EXTRACTED[name]
+        terminals = terminals_on(netlist, cell, net, devices)
     instance = path.rpartition(".")[2]
     circuit = retarget(netlist + "\n" + fixture_text(), instance, cell) + "\n" + cut(netlist, cell, terminals, side)
     tables = {}

@@ -84,6 +84,21 @@ def test_loop_cut_moves_the_named_terminals_and_adds_the_probes():
     assert "xm3 load loop_y vss vss" in load_side and "vloop_z loop_y out dc 0 ac {loop_v}" in load_side
 
 
+def test_loop_terminals_of_an_extracted_block_by_their_nets():
+    import loops
+    netlist = (".subckt core a y vdd vss\nX0 vdd y x_y2 vss sg13_hv_nmos w=10u l=0.5u\nX1 x_y2 y vdd vss sg13_hv_nmos w=10u\n"
+               "X2 x_y2 b vss vss sg13_hv_nmos w=1u\nX3 x_y2 y vss vss sg13_hv_nmos w=1u\nX4 a\n+ x_y2 vss vss npn13G2\n"
+               "C0 x_y2 vss 1f\n.ends\n")
+    terminals = loops.terminals_on(netlist, "core", "x_y2", [("vdd", "y"), ("vss", "b")])
+    assert terminals == [("X0", 2), ("X1", 0), ("X2", 0)]
+    copy = loops.cut(netlist, "core", terminals, "driver")
+    assert "X0 vdd y loop_x vss" in copy and "X1 loop_x y vdd vss" in copy and "X3 x_y2 y vss vss" in copy
+    with pytest.raises(loops.MeasureError):
+        loops.terminals_on(netlist, "core", "x_y2", [("vdd", "c")])
+    with pytest.raises(loops.MeasureError):
+        loops.terminals_on(netlist, "half", "x_y2", [("vdd", "y")])
+
+
 def test_loop_cut_refuses_a_missing_instance_or_two_nets():
     import loops
     netlist = ".subckt amp in out vss\nxm1 out in vss vss sg13_hv_nmos\nxm2 in in vss vss sg13_hv_nmos\n.ends amp\n"
