@@ -116,7 +116,7 @@ Verification
 
 `signoff run signoff/core.toml` (drc, lvs, pex, the core bench at three corners and the planted fault) gave zero
 DRC errors in the kit's KLayout deck (density and antenna rules are not run on this cell) and an LVS match. It
-took 29 s of wall-clock time and 72 s of CPU time (68.4 s user, 3.7 s system).
+took 25 s of wall-clock time and 72 s of CPU time (68.4 s user, 3.4 s system).
 
 The core bench (benches/core.sp) drives the extracted core from the schematic of clavik_bias with en_h at vdd,
 trim legs th0 to th2 on (trim 000) and the balance code at 128. Each input takes 200 nA from a bench source,
@@ -133,7 +133,7 @@ level of the subtractor's input diodes.
    * - extracted (`signoff run signoff/core.toml`)
      - 76.28 kHz
      - 91.69 kHz
-     - 111.43 kHz
+     - 111.44 kHz
    * - schematic (`signoff sim signoff/core.toml core --schematic`)
      - 76.64 kHz
      - 92.19 kHz
@@ -159,10 +159,18 @@ The channel with the extracted core, without mismatch (`signoff sim signoff/clav
      -
      - 0.548 nA
      -
+   * - thd.thd_db
+     -
+     - -57.05 dB
+     -
+   * - thd.vce_max_v
+     -
+     - 0.985 V
+     -
 
 The schematic with wire loads gave 80.8, 97.7 and 119.0 kHz and 0.548 nA before the layout, so the drawn core
 costs 0.2 to 0.6 % of the channel's cutoff and nothing measurable in noise (the core's share is 0.116 nA). Each ac
-run took about 70 s of CPU time and the noise run 121 s.
+run took about 70 s of CPU time, the noise run 121 s and the thd run 208 s.
 
 Traps of the kit
 ----------------
@@ -176,26 +184,37 @@ Traps of the kit
 Design failures
 ---------------
 
-Two Q2 and Q3 columns of each half off X (LVS, extracted).
+Two Q2 and Q3 columns of each half off X (`signoff extract`, LVS).
    The X track that feeds the capacitors ended at the first column of the array, and the array's own X track
    began at the first column that holds an X unit, so the units in between formed a net of their own. The
    capacitor feed now runs the whole width of the array.
 
-32 Metal2 and 14 Metal4 areas under 0.144 um\ :sup:`2` (DRC, M2.d and M4.d).
+32 Metal2 and 14 Metal4 areas under 0.144 um\ :sup:`2` (`signoff run signoff/core.toml --only drc`).
    The via pads of 0.29 by 0.29 um are too small where a via stack stands alone (gate contacts, substrate ties,
    capacitor and rail feeds). Every pad is now 0.52 by 0.29 um.
 
-93 fF on X, 0.59 % of C (extracted).
+93 fF on X, 0.59 % of C (`signoff extract`, extracted).
    With four units per half 2 um apart, the top plates of the two halves coupled by 32 fF, which counts twice
    for a differential signal. Gaps of 8 um cut the coupling to 2.9 fF (82 fF in all), and two units of
    102.6 by 51.3 um per half in place of four squares shortened the top-plate perimeter, which brought X to
    62 fF.
 
-core_cutoff 76.3 kHz at slow against 80 kHz (extracted and schematic).
+Collector probes of the core missing in the thd bench (`signoff sim signoff/clavik.toml thd`, extracted).
+   The extracted core is flat (xhalfp.c2 becomes xhalfp_c2), so the .save lines of benches/npn_probes.inc named
+   no vector and the measurement stopped with "no column xdut.xcore.xhalfp.c2". The probes now save both
+   spellings and the measurement takes the one that the run holds. The thd bench at tt then gave -57.05 dB and
+   0.985 V.
+
+Follower loop of the core out of reach of the loop bench (extracted, seen before a run).
+   The loop bench cuts the follower inside clavik_half, which the flat extracted core no longer holds, and
+   Magic renames its devices. The bench now finds the follower's fingers and MP by the nets of their terminals
+   when the core is extracted. LOOPS_RESULT
+
+core_cutoff 76.3 kHz at slow against 80 kHz (`signoff run signoff/core.toml`, extracted and schematic).
    The core's own cutoff is 91.7 kHz at tt on the extracted core and 92.2 kHz on the schematic, 6 % under the
-   channel's 97.4 kHz with the same core. Inside the whole channel at tt (schematic), the core's output over its own input
-   currents falls 3 dB at 91.7 kHz, while the input currents that the splitter and the detector deliver rise
-   towards high frequency and lift the channel's cutoff to 97.9 kHz. The capacitor was centred on the channel,
+   channel's 97.4 kHz with the same core. Inside the whole channel at tt (schematic), the core's output over
+   its own input currents falls 3 dB at 91.7 kHz, while the input currents that the splitter and the detector
+   deliver rise towards high frequency and lift the channel's cutoff to 97.9 kHz. The capacitor was centred on the channel,
    not on the core, and the spread from slow to fast (1.46) leaves no centre that holds both rows while that
    lift remains. The layout costs 0.5 % of the core's cutoff. Not fixed: the lift of the input path must be
    removed or its share known before C or I3 is re-centred on the core.
