@@ -167,6 +167,10 @@ The channel with the extracted core, without mismatch (`signoff sim signoff/clav
      -
      - 0.985 V
      -
+   * - loops.phase_margin_deg
+     -
+     - 50.17 deg
+     -
 
 The schematic with wire loads gave 80.8, 97.7 and 119.0 kHz and 0.548 nA before the layout, so the drawn core
 costs 0.2 to 0.6 % of the channel's cutoff and nothing measurable in noise (the core's share is 0.116 nA). Each ac
@@ -208,7 +212,8 @@ Collector probes of the core missing in the thd bench (`signoff sim signoff/clav
 Follower loop of the core out of reach of the loop bench (extracted, seen before a run).
    The loop bench cuts the follower inside clavik_half, which the flat extracted core no longer holds, and
    Magic renames its devices. The bench now finds the follower's fingers and MP by the nets of their terminals
-   when the core is extracted. LOOPS_RESULT
+   when the core is extracted. At tt the loop bench then gave 67.2, 97.2 and 72.3 deg for the follower of half P
+   at the floor, +20 uA and -20 uA (phase_margin_deg 50.17 deg, set by the splitter), in 796 s of CPU time.
 
 core_cutoff 76.3 kHz at slow against 80 kHz (`signoff run signoff/core.toml`, extracted and schematic).
    The core's own cutoff is 91.7 kHz at tt on the extracted core and 92.2 kHz on the schematic, 6 % under the
