@@ -218,8 +218,9 @@ Follower loop of the core out of reach of the loop bench (extracted, seen before
 core_cutoff 76.3 kHz at slow against 80 kHz (`signoff run signoff/core.toml`, extracted and schematic).
    The core's own cutoff is 91.7 kHz at tt on the extracted core and 92.2 kHz on the schematic, 6 % under the
    channel's 97.4 kHz with the same core. Inside the whole channel at tt (schematic), the core's output over
-   its own input currents falls 3 dB at 91.7 kHz, while the input currents that the splitter and the detector
-   deliver rise towards high frequency and lift the channel's cutoff to 97.9 kHz. The capacitor was centred on the channel,
+   its own input currents falls 3 dB at 91.7 kHz, while the differential input current that the splitter and
+   the detector deliver rises towards high frequency (by 1.0 % at 50 kHz, 3.2 % at 91.7 kHz and 13.5 % at
+   200 kHz over its value at 1 kHz) and lifts the channel's cutoff to 97.9 kHz. The capacitor was centred on the channel,
    not on the core, and the spread from slow to fast (1.46) leaves no centre that holds both rows while that
    lift remains. The layout costs 0.5 % of the core's cutoff. Not fixed: the lift of the input path must be
    removed or its share known before C or I3 is re-centred on the core.
