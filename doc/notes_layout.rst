@@ -1,7 +1,7 @@
 Layout of clavik_core
 =====================
 
-clavik_core is drawn by layout/clavik_core.py, a KLayout script that `make gds` runs into
+clavik_core is drawn by layout/clavik_core.py, a KLayout script that `make gds` runs to write
 build/gds/clavik_core.gds. The npn13G2 units are instances of the kit's fixed cell from sg13g2_pr.gds, the MOS
 devices and the capacitors come from the kit's PCells (nmosHV, cmim, ptap1), and all wiring is drawn as straight
 segments. `make png` draws doc/core_layout.png from the GDS.
@@ -136,8 +136,8 @@ level of the subtractor's input diodes.
      - 111.44 kHz
    * - schematic (`signoff sim signoff/core.toml core --schematic`)
      - 76.64 kHz
-     - 92.19 kHz
-     - 112.18 kHz
+     - 92.20 kHz
+     - 112.19 kHz
 
 The row misses 80 kHz at slow. The cause is in the circuit, not in the layout (see the last failure below).
 
