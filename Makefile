@@ -4,7 +4,7 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 CONFIG := signoff/clavik.toml
 
-.PHONY: all deps ctrl probes channel test signoff plots clean crossings
+.PHONY: all deps ctrl probes gds png channel test signoff plots clean crossings
 
 all: ctrl probes
 
@@ -32,14 +32,29 @@ probes: benches/npn_probes.inc
 benches/npn_probes.inc: $(wildcard cells/*.spice) scripts/npn_probes.py
 	$(PYTHON) scripts/npn_probes.py --cells cells -o $@
 
+# drawn core, from the kit's cells and pcells
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+gds: build/gds/clavik_core.gds
+
+build/gds/clavik_core.gds: layout/clavik_core.py
+	mkdir -p build/gds
+	klayout -zz -r layout/clavik_core.py
+
+png: doc/core_layout.png
+
+doc/core_layout.png: build/gds/clavik_core.gds layout/core_png.py
+	klayout -zz -r layout/core_png.py
+
 # the whole channel at the typical corner
-channel: deps ctrl probes
+channel: deps ctrl probes gds
 	signoff sim $(CONFIG) channel --corner tt
 
 test: deps ctrl probes
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps ctrl probes
+signoff: deps ctrl probes gds
 	signoff run $(CONFIG)
 
 clean:
@@ -54,7 +69,7 @@ plots:
 CROSSINGS := slow_cold_high fast_hot_low wcs_ff_hot bcs_ss_cold
 CROSSING_BENCHES := ac noise idle thd
 
-crossings: deps ctrl probes
+crossings: deps ctrl probes gds
 	mkdir -p build/crossings
 	$(MAKE) -j4 $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_BENCHES)))
 	cat $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_BENCHES)))

@@ -51,6 +51,18 @@ def test_probes_follow_the_hierarchy(tmp_path):
     assert len(lines) == 4
 
 
+def test_probes_also_name_the_nodes_of_an_extracted_block(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "a.spice").write_text(".subckt half in out vss\nxq1 out in p vss npn13G2 Nx=1\n.ends\n"
+                                   ".subckt core i o vss\nxh1 i o vss half\n.ends\n"
+                                   ".subckt top i o vss\nxc i o vss core\n.ends\n")
+    out = tmp_path / "probes.inc"
+    npn_probes.main(["--cells", str(cells), "--top", "top", "--nodes", "n1 n2 0", "-o", str(out)])
+    line = out.read_text().splitlines()[1]
+    assert line.startswith(".save v(n2) v(xdut.xc.xh1.p) v(xdut.xc.xh1_p) $ vce n2 xdut.xc.xh1.p xdut.xc.xh1.xq1")
+
+
 def test_measure_fails_on_missing_tables(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), "channel"], capture_output=True,
                           text=True, env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
@@ -70,6 +82,21 @@ def test_loop_cut_moves_the_named_terminals_and_adds_the_probes():
     assert "vloop_z out loop_x dc 0 ac {loop_v}" in copy and "iloop_z 0 loop_x dc 0 ac {loop_i}" in copy
     load_side = loops.cut(netlist, "amp", [("xm3", 1)], "load")
     assert "xm3 load loop_y vss vss" in load_side and "vloop_z loop_y out dc 0 ac {loop_v}" in load_side
+
+
+def test_loop_terminals_of_an_extracted_block_by_their_nets():
+    import loops
+    netlist = (".subckt core a y vdd vss\nX0 vdd y x_y2 vss sg13_hv_nmos w=10u l=0.5u\nX1 x_y2 y vdd vss sg13_hv_nmos w=10u\n"
+               "X2 x_y2 b vss vss sg13_hv_nmos w=1u\nX3 x_y2 y vss vss sg13_hv_nmos w=1u\nX4 a\n+ x_y2 vss vss npn13G2\n"
+               "C0 x_y2 vss 1f\n.ends\n")
+    terminals = loops.terminals_on(netlist, "core", "x_y2", [("vdd", "y"), ("vss", "b")])
+    assert terminals == [("X0", 2), ("X1", 0), ("X2", 0)]
+    copy = loops.cut(netlist, "core", terminals, "driver")
+    assert "X0 vdd y loop_x vss" in copy and "X1 loop_x y vdd vss" in copy and "X3 x_y2 y vss vss" in copy
+    with pytest.raises(loops.MeasureError):
+        loops.terminals_on(netlist, "core", "x_y2", [("vdd", "c")])
+    with pytest.raises(loops.MeasureError):
+        loops.terminals_on(netlist, "half", "x_y2", [("vdd", "y")])
 
 
 def test_loop_cut_refuses_a_missing_instance_or_two_nets():
