@@ -1,5 +1,6 @@
 clavik distortion at 10 kHz, 20 uA peak, and the largest npn13G2 collector-emitter voltage
 .include fixture.sp
+.include half_probes.inc
 .include npn_probes.inc
 .param ipk=20u ipk2=0 fsig=10k tsig=100u tstep=1 iref_dc=1u ten=10u toff=1 ton2=2 en_dc=0 tone=0 trim_c=0 load_noisy=1 iac=1 step_phase=0
 .param vdd_start=0 tvdd=1u vddd_start=0 tvddd=2u ramp=1u

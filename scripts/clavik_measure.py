@@ -223,3 +223,37 @@ def middlebrook(voltage_x, voltage_y, current_z):
     into_load = -current_z
     by_current = -(into_load - 1) / into_load
     return (by_voltage * by_current - 1) / (by_voltage + by_current + 2)
+
+
+def half_inputs(table, units, halves=("xhalfp", "xhalfn"), path="xdut.xcore"):
+    """Current into each half's input diode array: collector plus base current of every Q1 unit, summed.
+
+    Returns one array per half, in the order of halves.
+    """
+    if not units:
+        raise MeasureError("no Q1 units named")
+    currents = []
+    for half in halves:
+        total = 0.0
+        for unit in units:
+            for terminal in ("ic", "ib"):
+                total = total + column(table, f"@q.{path}.{half}.{unit}.qnpn13g2[{terminal}]")
+        currents.append(total)
+    return currents
+
+
+def least_half(time, positive, negative, start, stop):
+    """Least current into either half over [start, stop], and the least ratio of that current to the bias.
+
+    The bias is the mean of the two halves' inputs (I_b + i and I_b - i).
+    """
+    if start < time[0] - 1e-15 or stop > time[-1] * (1 + 1e-9) or stop <= start:
+        raise MeasureError(f"the window {start:g} .. {stop:g} s lies outside the run ({time[0]:g} .. {time[-1]:g} s)")
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("fewer than two time points in the window")
+    lower = np.minimum(positive[window], negative[window])
+    bias = (positive[window] + negative[window]) / 2
+    if np.any(bias <= 0):
+        raise MeasureError("the bias into the halves is not positive")
+    return float(np.min(lower)), float(np.min(lower / bias))

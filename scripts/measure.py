@@ -10,13 +10,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from clavik_measure import (MeasureError, column, corner_frequency, gain_db, largest_difference, mean,  # noqa: E402
-                            device_totals, largest_vce, noise_totals, read_table, thd_db, tone_rms, vce_pairs)
+from clavik_measure import (MeasureError, column, corner_frequency, gain_db, half_inputs, largest_difference,  # noqa: E402
+                            least_half, mean, device_totals, largest_vce, noise_totals, read_table, thd_db, tone_rms,
+                            vce_pairs)
 
 SIGNAL = 10e3
 TONE = 1e6
 PROBES = Path(__file__).resolve().parent.parent / "benches" / "npn_probes.inc"
 STARTED_UA = 10.0
+Q1_UNITS = ("xq11", "xq12", "xq13", "xq14")
 START_CASES = ("vdd_first_1us", "vddd_first_1us", "vdd_first_100us", "vddd_first_100us", "vdd_first_1ms",
                "vddd_first_1ms", "vddd_absent", "en_edges")
 
@@ -25,13 +27,27 @@ def differential(table):
     return column(table, "i(vsense_p)") - column(table, "i(vsense_n)")
 
 
+def half_figures(runs):
+    """Least current into either half and its least share of the bias, over every (table, start, stop) run."""
+    least, share = [], []
+    for table, start, stop in runs:
+        positive, negative = half_inputs(table, Q1_UNITS)
+        current, ratio = least_half(column(table, "time"), positive, negative, start, stop)
+        least.append(current)
+        share.append(ratio)
+    return {"half_min_na": min(least) * 1e9, "half_share_min": min(share)}
+
+
 def channel(folder):
-    figures = {}
+    figures, runs = {}, {}
     for name, file in (("gain_db", "channel.dat"), ("gain_held_db", "channel_held.dat"), ("gain_floor_db", "channel_floor.dat")):
         table = read_table(folder / file)
         time = column(table, "time")
         figures[name] = gain_db(time, column(table, "i(vinput)"), differential(table), SIGNAL, 300e-6, 500e-6)
+        runs[name] = (table, 300e-6, 500e-6)
     figures["held_minus_floor_db"] = figures["gain_held_db"] - figures["gain_floor_db"]
+    figures.update(half_figures(runs.values()))
+    figures["half_min_floor_na"] = half_figures([runs["gain_floor_db"]])["half_min_na"]
     return figures
 
 
@@ -56,6 +72,7 @@ def thd(folder):
                "outp_min_ua": positive[window].min() * 1e6, "outp_max_ua": positive[window].max() * 1e6,
                "outn_min_ua": negative[window].min() * 1e6, "outn_max_ua": negative[window].max() * 1e6}
     figures["vce_max_v"] = largest_vce(table, vce_pairs(PROBES))
+    figures.update(half_figures([(table, start, stop)]))
     return figures
 
 
@@ -69,6 +86,7 @@ def step(folder, prefix="step", stepped=250e-6):
         figures[name] = 1e9 * largest_difference(column(dynamic, "time"), differential(dynamic),
                                                  column(held, "time"), differential(held), start, stop)
     figures["error_na"] = max(figures["error_before_na"], figures["error_after_na"])
+    figures.update(half_figures([(dynamic, settle, end), (held, settle, end)]))
     return figures
 
 

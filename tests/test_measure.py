@@ -159,3 +159,66 @@ def test_middlebrook_recovers_a_known_loop_with_loading():
     assert 0 < margin < 90
     with pytest.raises(measure.MeasureError):
         measure.middlebrook(voltage_x, np.zeros_like(voltage_y), current_z)
+
+
+def q1_table(positive, negative, units=("xq11", "xq12")):
+    """A table whose Q1 units share each half's current, three quarters as collector and a quarter as base."""
+    table = {"time": np.linspace(0.0, 1e-3, len(positive))}
+    for half, current in (("xhalfp", positive), ("xhalfn", negative)):
+        for unit in units:
+            table[f"@q.xdut.xcore.{half}.{unit}.qnpn13g2[ic]"] = 0.75 * current / len(units)
+            table[f"@q.xdut.xcore.{half}.{unit}.qnpn13g2[ib]"] = 0.25 * current / len(units)
+    return table
+
+
+def test_half_inputs_sum_collector_and_base_of_every_unit():
+    time = np.linspace(0.0, 1e-3, 2001)
+    bias, signal = 1e-6, sine(time, 0.8e-6, 10e3)
+    positive, negative = measure.half_inputs(q1_table(bias + signal, bias - signal), ("xq11", "xq12"))
+    assert np.allclose(positive, bias + signal, rtol=1e-12)
+    assert np.allclose(negative, bias - signal, rtol=1e-12)
+
+
+def test_half_inputs_fail_on_a_missing_unit_or_terminal():
+    current = np.ones(11) * 1e-6
+    with pytest.raises(measure.MeasureError):
+        measure.half_inputs(q1_table(current, current, ("xq11",)), ("xq11", "xq12"))
+    table = q1_table(current, current)
+    del table["@q.xdut.xcore.xhalfn.xq12.qnpn13g2[ib]"]
+    with pytest.raises(measure.MeasureError):
+        measure.half_inputs(table, ("xq11", "xq12"))
+    with pytest.raises(measure.MeasureError):
+        measure.half_inputs(table, ())
+
+
+def test_least_half_of_a_known_bias_in_both_orders():
+    time = uneven_time(1e-3)
+    bias = 1e-6
+    deep, shallow = bias + sine(time, 0.8e-6, 10e3), bias - sine(time, 0.5e-6, 10e3)
+    for positive, negative in ((deep, shallow), (shallow, deep)):
+        least, share = measure.least_half(time, positive, negative, 2e-4, 8e-4)
+        # the bias is the mean of the halves, 1 + 0.15 sin, so the share at the trough of the deep half is 0.2/0.85
+        assert least == pytest.approx(0.2e-6, rel=1e-3)
+        assert share == pytest.approx(0.2 / 0.85, rel=1e-3)
+    least, share = measure.least_half(time, bias + sine(time, 0.6e-6, 10e3), bias - sine(time, 0.6e-6, 10e3), 2e-4, 8e-4)
+    assert least == pytest.approx(0.4e-6, rel=1e-3)
+    assert share == pytest.approx(0.4, rel=1e-3)
+
+
+def test_least_half_sees_a_negative_input_and_only_the_window():
+    time = uneven_time(1e-3)
+    positive = 1e-6 + sine(time, 0.5e-6, 10e3)
+    negative = 1e-6 - sine(time, 0.5e-6, 10e3) - 1.3e-6 * ((time > 1e-4) & (time < 1.5e-4))
+    assert measure.least_half(time, positive, negative, 2e-4, 8e-4)[0] == pytest.approx(0.5e-6, rel=1e-3)
+    assert measure.least_half(time, positive, negative, 0.5e-4, 8e-4)[0] < -0.25e-6
+
+
+def test_least_half_refuses_a_bad_window_or_bias():
+    time = uneven_time(1e-3)
+    current = np.full(len(time), 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.least_half(time, current, current, 5e-4, 1.5e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.least_half(time, current, current, 5e-4, 4e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.least_half(time, current, -current, 2e-4, 8e-4)
