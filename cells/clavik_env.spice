@@ -1,4 +1,4 @@
-.subckt clavik_env sa iref bp bn ibe en_h vdd vss
+.subckt clavik_env dtp dtn iref bp bn ibe en_h vdd vss
 
 * floor reference
 xmr0 iref iref vss vss sg13_hv_nmos w=54u l=4u ng=27 as=25.9p ad=25.9p ps=108.96u pd=108.96u $ 27 fingers, two cover the sink drain bias
@@ -10,34 +10,55 @@ xme1 pr ibe vss vss sg13_hv_nmos w=0.5u l=16u as=0.24p ad=0.24p ps=1.96u pd=1.96
 xme2 pr pr vdd vdd sg13_hv_pmos w=4u l=1u as=1.92p ad=1.92p ps=8.96u pd=8.96u $ wide diode, weak inversion
 xme3 vh pr vdd vdd sg13_hv_pmos w=0.5u l=4u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ 1/32, sets release time
 
+* class ab bias of the comparison nodes
+xmq0 vq ibe vss vss sg13_hv_nmos w=1.5u l=16u as=0.72p ad=0.72p ps=3.96u pd=3.96u $ about 17 na
+xmq1 vqa vqa vdd vdd sg13_hv_pmos w=4u l=0.5u ng=4 as=1.92p ad=1.92p ps=8.96u pd=8.96u $ twice an excess diode
+xmq2 vq vq vqa vdd sg13_hv_pmos w=20u l=0.5u ng=4 as=9.6p ad=9.6p ps=40.96u pd=40.96u $ twice a clamp, well on vdd like the clamps
+
 * power-down
 xmoff vh en_h vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ hold node to vdd, every output off
-xmofs sa en_h vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ keeps the attack follower off
-xmofc cf en_h vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ keeps the attack follower off
+xmofc cf en_h vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ keeps the floor attack off
+xmofp dtp en_h vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ excess and attack off
+xmofn dtn en_h vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ excess and attack off
 
 * hold node
-xch vdd vh cap_cmim w=63u l=63u $ 6 pf, with the unit gates sets release near 3 ms
+xch vdd vh cap_cmim w=63u l=63u $ 6 pf
 
-* comparators, sense against input and diode attack
-xms1 sa vh vdd vdd sg13_hv_pmos w=114u l=2u ng=2 as=54.7p ad=54.7p ps=228.96u pd=228.96u $ one unit less 5 %, covers the droop between crests
-xms2 cf vh vdd vdd sg13_hv_pmos w=120u l=2u ng=2 as=57.6p ad=57.6p ps=240.96u pd=240.96u $ one unit for the floor
-xmc1 sa sa vh vdd sg13_hv_pmos w=2u l=1u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ attack diode, well on vdd so sa above vh never forward biases it
-xmc2 cf cf vh vdd sg13_hv_pmos w=2u l=1u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ attack diode
+* hold sense, 0.4 of the hold against i/2 from the splitter
+* devices on the comparison nodes put those nodes on their inner, shared diffusions
+xmsp dtp vh vdd vdd sg13_hv_pmos w=120u l=2u ng=2 as=40.8p ad=22.8p ps=241.36u pd=120.76u $ two output units
+xmsn dtn vh vdd vdd sg13_hv_pmos w=120u l=2u ng=2 as=40.8p ad=22.8p ps=241.36u pd=120.76u $ two output units
+xmsf cf vh vdd vdd sg13_hv_pmos w=60u l=2u as=28.8p ad=28.8p ps=120.96u pd=120.96u $ one unit for the floor
+xmcf cf cf vh vdd sg13_hv_pmos w=2u l=1u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ floor attack diode, well on vdd
 
-* outputs, five units each
-xmp1 bp vh vdd vdd sg13_hv_pmos w=120u l=2u ng=2 as=57.6p ad=57.6p ps=240.96u pd=240.96u $ output unit
-xmp2 bp vh vdd vdd sg13_hv_pmos w=120u l=2u ng=2 as=57.6p ad=57.6p ps=240.96u pd=240.96u $ output unit
-xmp3 bp vh vdd vdd sg13_hv_pmos w=120u l=2u ng=2 as=57.6p ad=57.6p ps=240.96u pd=240.96u $ output unit
-xmp4 bp vh vdd vdd sg13_hv_pmos w=120u l=2u ng=2 as=57.6p ad=57.6p ps=240.96u pd=240.96u $ output unit
-xmp5 bp vh vdd vdd sg13_hv_pmos w=120u l=2u ng=2 as=57.6p ad=57.6p ps=240.96u pd=240.96u $ output unit
-xmn1 bn vh vdd vdd sg13_hv_pmos w=120u l=2u ng=2 as=57.6p ad=57.6p ps=240.96u pd=240.96u $ output unit
-xmn2 bn vh vdd vdd sg13_hv_pmos w=120u l=2u ng=2 as=57.6p ad=57.6p ps=240.96u pd=240.96u $ output unit
-xmn3 bn vh vdd vdd sg13_hv_pmos w=120u l=2u ng=2 as=57.6p ad=57.6p ps=240.96u pd=240.96u $ output unit
-xmn4 bn vh vdd vdd sg13_hv_pmos w=120u l=2u ng=2 as=57.6p ad=57.6p ps=240.96u pd=240.96u $ output unit
-xmn5 bn vh vdd vdd sg13_hv_pmos w=120u l=2u ng=2 as=57.6p ad=57.6p ps=240.96u pd=240.96u $ output unit
+* comparison nodes: the diode from vdd takes the excess, the clamp to vss the deficit
+xmep dtp dtp vdd vdd sg13_hv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ short, little gate charge on the node
+xmen dtn dtn vdd vdd sg13_hv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ short, little gate charge on the node
+xmkp vss vq dtp vdd sg13_hv_pmos w=10u l=0.5u ng=2 as=1.9p ad=3.4p ps=10.76u pd=21.36u $ up to 20 ua at the opposite crest
+xmkn vss vq dtn vdd sg13_hv_pmos w=10u l=0.5u ng=2 as=1.9p ad=3.4p ps=10.76u pd=21.36u $ up to 20 ua at the opposite crest
+
+* excess copies, 2.5 times, into both outputs
+xmxpp bp dtp vdd vdd sg13_hv_pmos w=5u l=0.5u ng=5 as=2.4p ad=2.4p ps=10.96u pd=10.96u $ same finger as the diode
+xmxpn bn dtp vdd vdd sg13_hv_pmos w=5u l=0.5u ng=5 as=2.4p ad=2.4p ps=10.96u pd=10.96u $ same finger as the diode
+xmxnp bp dtn vdd vdd sg13_hv_pmos w=5u l=0.5u ng=5 as=2.4p ad=2.4p ps=10.96u pd=10.96u $ same finger as the diode
+xmxnn bn dtn vdd vdd sg13_hv_pmos w=5u l=0.5u ng=5 as=2.4p ad=2.4p ps=10.96u pd=10.96u $ same finger as the diode
+
+* attack, a quarter of the excess less a threshold
+xmap atk dtp vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ quarter of the diode
+xman atk dtn vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ quarter of the diode
+xmth atk ibe vss vss sg13_hv_nmos w=0.5u l=16u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ about 6 na, above the idle share of the class ab bias
+xmad atk atk vss vss sg13_hv_nmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u $ attack mirror input
+xmav vh atk vss vss sg13_hv_nmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u $ one to one
+
+* outputs
+xmbp bp vh vdd vdd sg13_hv_pmos w=300u l=2u ng=5 as=144p ad=144p ps=600.96u pd=600.96u $ five units
+xmbn bn vh vdd vdd sg13_hv_pmos w=300u l=2u ng=5 as=144p ad=144p ps=600.96u pd=600.96u $ five units
 
 * wire load estimate
-xcp1 sa vss cparasitic c=20f
-xcp2 cf vss cparasitic c=10f
-xcp3 vh vss cparasitic c=20f
+xcp1 dtp vss cparasitic c=10f
+xcp2 dtn vss cparasitic c=10f
+xcp3 cf vss cparasitic c=10f
+xcp4 vh vss cparasitic c=20f
+xcp5 atk vss cparasitic c=5f
+xcp6 vq vss cparasitic c=5f
 .ends clavik_env

@@ -1,4 +1,4 @@
-.subckt clavik_split iin sp sn sa ibsp vdd vss
+.subckt clavik_split iin sp sn dtp dtn ibsp vdd vss
 
 * bias reference
 xmb0 ibsp ibsp vss vss sg13_hv_nmos w=2u l=4u as=0.96p ad=0.96p ps=5.92u pd=5.92u $ input diode, 0.1 ua
@@ -11,7 +11,6 @@ xmtr r2 pb vdd vdd sg13_hv_pmos w=1.6u l=4u as=0.768p ad=0.768p ps=4.16u pd=4.16
 xmtc vc pb vdd vdd sg13_hv_pmos w=0.9u l=4u as=0.432p ad=0.432p ps=2.76u pd=2.76u $ class ab reference, 45 na
 xmtq r1 pb vdd vdd sg13_hv_pmos w=0.45u l=4u as=0.216p ad=0.216p ps=1.86u pd=1.86u $ class ab reference, 22 na
 xmtn vcn2 pb vdd vdd sg13_hv_pmos w=0.5u l=4u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ nmos cascode bias, 25 na
-xmts sa pb vdd vdd sg13_hv_pmos w=1.8u l=4u as=0.864p ad=0.864p ps=4.56u pd=4.56u $ removes quiescent share from sa
 xmb2 vcp ibsp vss vss sg13_hv_nmos w=0.5u l=4u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ pmos cascode bias, 25 na
 
 * cascode bias stacks
@@ -49,13 +48,13 @@ xmpc iin vcp dp dp sg13_hv_pmos w=16u l=0.5u ng=2 as=7.68p ad=7.68p ps=32.96u pd
 * positive part replicas, drains regulated to iin
 xmna na o vss vss sg13_hv_nmos w=10u l=1u ng=2 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ half replica of mn
 xmnb nb o vss vss sg13_hv_nmos w=20u l=1u ng=4 as=9.6p ad=9.6p ps=40.96u pd=40.96u $ replica of mn
-xmnc nc o vss vss sg13_hv_nmos w=5u l=1u as=2.4p ad=2.4p ps=10.96u pd=10.96u $ quarter replica of mn
+xmnd nd o vss vss sg13_hv_nmos w=10u l=1u ng=2 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ half replica of mn, detector
 xmca ka vcn na vss sg13_hv_nmos w=5u l=0.5u ng=2 as=2.4p ad=2.4p ps=10.96u pd=10.96u $ short cascode, regulated
 xmcb kb vcn nb vss sg13_hv_nmos w=10u l=0.5u ng=4 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ short cascode, regulated
-xmcc kc vcn nc vss sg13_hv_nmos w=2.5u l=0.5u as=1.2p ad=1.2p ps=5.96u pd=5.96u $ short cascode, regulated
+xmcd kd vcn nd vss sg13_hv_nmos w=5u l=0.5u ng=2 as=2.4p ad=2.4p ps=10.96u pd=10.96u $ matches xmca
 xmka gpm vcn2 ka vss sg13_hv_nmos w=20u l=1u ng=4 as=9.6p ad=9.6p ps=40.96u pd=40.96u $ second cascode, wide for headroom
 xmkb sn vcn2 kb vss sg13_hv_nmos w=40u l=1u ng=8 as=19.2p ad=19.2p ps=80.96u pd=80.96u $ second cascode
-xmkc sa vcn2 kc vss sg13_hv_nmos w=10u l=1u ng=2 as=4.8p ad=4.8p ps=20.96u pd=20.96u $ second cascode
+xmkd dtp vcn2 kd vss sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ matches xmka
 
 * drain regulator
 xmr1 dr s1 tail2 tail2 sg13_hv_pmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ input pair
@@ -63,25 +62,27 @@ xmr2 vcn s3 tail2 tail2 sg13_hv_pmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.9
 xmr3 dr dr vss vss sg13_hv_nmos w=0.5u l=8u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ narrow load lifts dr near vcn
 xmr4 vcn dr vss vss sg13_hv_nmos w=0.5u l=8u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ matches xmr3
 
-* negative part replicas
+* negative part replicas, the last to dtp
 xmpa dpa gp vdd vdd sg13_hv_pmos w=16u l=0.5u ng=2 as=7.68p ad=7.68p ps=32.96u pd=32.96u $ replica of mp
 xmpb dpb gp vdd vdd sg13_hv_pmos w=8u l=0.5u as=3.84p ad=3.84p ps=16.96u pd=16.96u $ half replica of mp
 xmpac sn vcp dpa dpa sg13_hv_pmos w=16u l=0.5u ng=2 as=7.68p ad=7.68p ps=32.96u pd=32.96u $ matches mpc
 xmpbc gnm vcp dpb dpb sg13_hv_pmos w=8u l=0.5u as=3.84p ad=3.84p ps=16.96u pd=16.96u $ half of mpc
+xmpe dtp gp vdd vdd sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ half replica to the detector, no room for a cascode below its node
 
-* pmos mirror, positive part to sp
+* pmos mirror, positive part to sp and dtn
 xmpm dpm gpm vdd vdd sg13_hv_pmos w=16u l=1u as=7.68p ad=7.68p ps=32.96u pd=32.96u $ half of xmpo
 xmpmc gpm vcp dpm dpm sg13_hv_pmos w=16u l=0.5u as=7.68p ad=7.68p ps=32.96u pd=32.96u $ input cascode, equal drains
 xmpo dpo gpm vdd vdd sg13_hv_pmos w=32u l=1u ng=2 as=15.36p ad=15.36p ps=64.96u pd=64.96u $ twice xmpm
 xmpoc sp vcp dpo dpo sg13_hv_pmos w=32u l=0.5u ng=2 as=15.36p ad=15.36p ps=64.96u pd=64.96u $ output cascode
+xmpf dtn gpm vdd vdd sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ half copy to the detector, uncascoded like xmpe
 
-* nmos mirror, negative part to sp and sa
+* nmos mirror, negative part to sp and dtn
 xmnm dnm gnm vss vss sg13_hv_nmos w=8u l=1u ng=2 as=3.84p ad=3.84p ps=16.96u pd=16.96u $ half of xmno1
 xmnmc gnm vcn2 dnm vss sg13_hv_nmos w=8u l=1u ng=2 as=3.84p ad=3.84p ps=16.96u pd=16.96u $ input cascode, equal drains
 xmno1 dno1 gnm vss vss sg13_hv_nmos w=16u l=1u ng=4 as=7.68p ad=7.68p ps=32.96u pd=32.96u $ twice xmnm
-xmno2 dno2 gnm vss vss sg13_hv_nmos w=4u l=1u as=1.92p ad=1.92p ps=8.96u pd=8.96u $ quarter scale copy for sa
+xmne dne gnm vss vss sg13_hv_nmos w=8u l=1u ng=2 as=3.84p ad=3.84p ps=16.96u pd=16.96u $ half copy to the detector, same as xmnm
 xmno1c sp vcn2 dno1 vss sg13_hv_nmos w=16u l=1u ng=4 as=7.68p ad=7.68p ps=32.96u pd=32.96u $ output cascode
-xmno2c sa vcn2 dno2 vss sg13_hv_nmos w=4u l=1u as=1.92p ad=1.92p ps=8.96u pd=8.96u $ output cascode
+xmnec dtn vcn2 dne vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ same as xmnmc
 
 * wire load estimate
 xcp1 o vss cparasitic c=10f
