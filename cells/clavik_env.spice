@@ -43,12 +43,13 @@ xmxpn bn dtp vdd vdd sg13_hv_pmos w=5u l=0.5u ng=5 as=2.4p ad=2.4p ps=10.96u pd=
 xmxnp bp dtn vdd vdd sg13_hv_pmos w=5u l=0.5u ng=5 as=2.4p ad=2.4p ps=10.96u pd=10.96u $ same finger as the diode
 xmxnn bn dtn vdd vdd sg13_hv_pmos w=5u l=0.5u ng=5 as=2.4p ad=2.4p ps=10.96u pd=10.96u $ same finger as the diode
 
-* attack, a quarter of the excess less a threshold
+* attack, a quarter of the excess less a threshold, scaled by 1/8 into the hold
+* the diode runs at eight times the release current, which keeps its pole above the attack loop's crossing
 xmap atk dtp vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ quarter of the diode
 xman atk dtn vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ quarter of the diode
 xmth atk ibe vss vss sg13_hv_nmos w=0.5u l=16u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ about 6 na, above the idle share of the class ab bias
-xmad atk atk vss vss sg13_hv_nmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u $ attack mirror input
-xmav vh atk vss vss sg13_hv_nmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u $ one to one
+xmad atk atk vss vss sg13_hv_nmos w=8u l=2u ng=2 as=3.84p ad=3.84p ps=16.96u pd=16.96u $ attack mirror input
+xmav vh atk vss vss sg13_hv_nmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u $ an eighth
 
 * outputs
 xmbp bp vh vdd vdd sg13_hv_pmos w=300u l=2u ng=5 as=144p ad=144p ps=600.96u pd=600.96u $ five units

@@ -26,6 +26,8 @@ LOOPS = [
     ("split_regulator", "clavik_split", [("xls3", 2), ("xls3", 3), ("xtl3", 0)], "driver", "xdut.xsplit"),
     ("bias_ptat", "clavik_bias", [("xn11", 1)], "load", "xdut.xbias"),
     ("core_follower", "clavik_half", [("xmf", 2), ("xmp", 0)], "driver", "xdut.xcore.xhalfp"),
+    ("env_attack", "clavik_env", [("xmav", 0)], "driver", "xdut.xenv"),
+    ("env_floor", "clavik_env", [("xmcf", 2)], "driver", "xdut.xenv"),
 ]
 
 INPUTS = {"floor": "0", "plus20u": "20u", "minus20u": "-20u"}
