@@ -11,7 +11,7 @@ xme2 pr pr vdd vdd sg13_hv_pmos w=4u l=1u as=1.92p ad=1.92p ps=8.96u pd=8.96u $ 
 xme3 vh pr vdd vdd sg13_hv_pmos w=0.5u l=4u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ 1/32, sets release time
 
 * class ab bias of the comparison nodes
-xmq0 vq ibe vss vss sg13_hv_nmos w=1.5u l=16u as=0.72p ad=0.72p ps=3.96u pd=3.96u $ about 17 na
+xmq0 vq ibe vss vss sg13_hv_nmos w=1.5u l=16u as=0.72p ad=0.72p ps=3.96u pd=3.96u $ 3/16 of the bias diode, about 19 na
 xmq1 vqa vqa vdd vdd sg13_hv_pmos w=4u l=0.5u ng=4 as=1.92p ad=1.92p ps=8.96u pd=8.96u $ twice an excess diode
 xmq2 vq vq vqa vdd sg13_hv_pmos w=20u l=0.5u ng=4 as=9.6p ad=9.6p ps=40.96u pd=40.96u $ twice a clamp, well on vdd like the clamps
 

@@ -137,6 +137,18 @@ figures are those of the peak detector with a dead zone that this circuit replac
      - supply_ua
      - 32.0 uA
      - 32.4 uA
+   * - ac, tt
+     - f3db_khz
+     - 97.7 kHz
+     - 98.2 kHz
+   * - trim, tt
+     - gain_db at c = -4 and +3
+     - 0.167 and 0.128 dB
+     - 0.147 and 0.109 dB
+   * - supply, tt, ``--samples 0``
+     - floor_rms_na, signal_rms_na
+     - 1.2 nA, 25.2 nA
+     - 0.72 nA, 25.3 nA
    * - loops, tt
      - phase_margin_deg
      - 50.2 deg
@@ -226,5 +238,14 @@ of the deck.
    * - loops
      - 36 operating points and .ac sweeps
      - 18 min 32 s
+   * - ac
+     - operating point and .ac
+     - 1 min 1 s
+   * - trim
+     - two transients of 500 us
+     - 3 min 42 s
+   * - supply (``--samples 0``)
+     - two transients of 200 us with a 50 ns ceiling
+     - 5 min 1 s
 
 At slow and fast, channel took 5 min 18 s and 4 min 29 s, and thd 2 min 24 s and 2 min 33 s.
