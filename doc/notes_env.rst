@@ -101,6 +101,14 @@ figures are those of the peak detector with a dead zone that this circuit replac
      - half_min_na, half_share_min
      - not printed
      - 20.2 nA, 0.045
+   * - step, slow
+     - error_na (before, after), half_min_na, half_share_min
+     - not run
+     - 69.4 nA (52.9, 69.4), 9.5 nA, 0.024
+   * - step, fast
+     - error_na (before, after), half_min_na, half_share_min
+     - not run
+     - 86.4 nA (46.5, 86.4), 36.4 nA, 0.071
    * - channel, tt
      - gain_db, held_minus_floor_db
      - 0.151 dB, -0.372 dB
@@ -192,8 +200,13 @@ Open points
 -----------
 
 The excess follows a step from rest within about 0.3 us, not 30 ns, so the least share of a half's input in I_b
-falls to about 0.05 for a few hundred nanoseconds after the step, against (k - 1)/k = 0.2. Elsewhere it stays
-at 0.2 or above. A faster stage needs gain ahead of the excess diode, as in the splitter's input.
+falls to 0.024 to 0.071 over the corners for a few hundred nanoseconds after the step, against
+(k - 1)/k = 0.2, and the least current to 9.5 nA at slow. Elsewhere it stays at 0.2 or above. The comparison
+node carries about 100 fF, of which the sense device's drain is about 40 fF, and at the crossing it is biased
+only by the class-AB current (about 17 nA), which gives a time constant near 100 ns. A higher class-AB bias
+raises I_b at the floor by its rest share (a bias of 40 nA would add about 110 nA to the 200 nA floor), so a
+faster stage needs gain ahead of the excess diode, as in the splitter's input, and a margin check of that loop
+over three decades of excess current.
 
 error_before_na is mostly a DC difference of 43 nA between the runs. The held run's output is offset by the
 halves' imbalance at 25 uA with the balance code at mid-scale, which the balance calibration will remove. The
