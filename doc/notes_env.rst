@@ -261,4 +261,11 @@ of the deck.
      - two transients of 200 us with a 50 ns ceiling
      - 5 min 1 s
 
-At slow and fast, channel took 5 min 18 s and 4 min 29 s, and thd 2 min 24 s and 2 min 33 s.
+At slow and fast, channel took 5 min 18 s and 4 min 29 s, thd 2 min 24 s and 2 min 33 s, and step 3 min 34 s
+and 3 min 13 s.
+
+Every group of MOS units that share gate, source and drain is one device of the group's total width with ng
+fingers in both cells, so each I_b copy is one device of five units. The circuit has more devices than the peak
+detector it replaces (32 MOS devices in clavik_env against 23), and the benches at tt still ran faster than in
+the earlier table of the design notes (step 3 min 35 s against 4 min 50 s, channel 4 min 59 s against
+5 min 40 s, thd 2 min 50 s against 3 min 0 s), with the machine loaded in both cases.
