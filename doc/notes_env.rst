@@ -176,7 +176,7 @@ Ports named like an internal node of the splitter (schematic).
 
 Excess engaged about 0.5 us late from rest (schematic).
    With 240u sense devices, 600u outputs and about 5 nA of class-AB bias, the comparison node carried about
-   0.2 pF and rested at a fraction of a nanoampere. After the step at the zero crossing it had to swing about
+   0.2 pF (from the charge that it took) and rested at a fraction of a nanoampere. After the step at the zero crossing it had to swing about
    0.27 V on the excess current itself, so half N was starved for about 0.5 us. The step bench at tt without
    mismatch gave error_after_na = 102.3 nA and half_min_na = -9.3 nA. The class-AB bias was raised to about
    17 nA, the sense and output devices were halved, the excess diode and its copies were shortened to 0.5 um, and
@@ -201,9 +201,10 @@ Open points
 
 The excess follows a step from rest within about 0.3 us, not 30 ns, so the least share of a half's input in I_b
 falls to 0.024 to 0.071 over the corners for a few hundred nanoseconds after the step, against
-(k - 1)/k = 0.2, and the least current to 9.5 nA at slow. Elsewhere it stays at 0.2 or above. The comparison
-node carries about 100 fF, of which the sense device's drain is about 40 fF, and at the crossing it is biased
-only by the class-AB current (about 17 nA), which gives a time constant near 100 ns. A higher class-AB bias
+(k - 1)/k = 0.2, and the least current to 9.5 nA at slow. Elsewhere it stays at 0.2 or above. An AC run of
+clavik_env alone puts 68 fF on a comparison node, 40 fF of it from the sense device, to which the splitter's
+drains and the top-level wire add. At the crossing the node is biased only by the class-AB current (about
+17 nA in each device), which gives a time constant near 100 ns. A higher class-AB bias
 raises I_b at the floor by its rest share (a bias of 40 nA would add about 110 nA to the 200 nA floor), so a
 faster stage needs gain ahead of the excess diode, as in the splitter's input, and a margin check of that loop
 over three decades of excess current.
