@@ -209,7 +209,12 @@ raises I_b at the floor by its rest share (a bias of 40 nA would add about 110 n
 faster stage needs gain ahead of the excess diode, as in the splitter's input, and a margin check of that loop
 over three decades of excess current.
 
-error_before_na is mostly a DC difference of 43 nA between the runs. The held run's output is offset by the
+With mismatch (``signoff sim signoff/clavik.toml step --corner tt``, five samples) the step row still misses:
+error_na is 292 to 3668 nA, and error_before_na alone 292 to 3647 nA, because the halves' raw mismatch leaks
+the held run's 25 uA until the balance calibration exists. half_min_na stays positive in every sample (6.6 to
+30.1 nA), with half_share_min 0.018 to 0.065.
+
+Without mismatch, error_before_na is mostly a DC difference of 43 nA between the runs. The held run's output is offset by the
 halves' imbalance at 25 uA with the balance code at mid-scale, which the balance calibration will remove. The
 same imbalance gives about 50 nA while the hold attacks after the step.
 
@@ -261,6 +266,9 @@ of the deck.
    * - supply (``--samples 0``)
      - two transients of 200 us with a 50 ns ceiling
      - 5 min 1 s
+   * - step (five samples, ``-j 2``)
+     - ten transients of 425 us on two cores
+     - 9 min 26 s
 
 At slow and fast, channel took 5 min 18 s and 4 min 29 s, thd 2 min 24 s and 2 min 33 s, and step 3 min 34 s
 and 3 min 13 s.
