@@ -25,7 +25,10 @@ xtrim2_buffer trim2 trim2_drive vddd 0 sg13g2_buf_1
 * sense current through its Norton source, and the reference current
 isense 0 source dc 0 ac {iac} sin(0 {ipk} {fsig} {tsig})
 * the step's own sine starts at tstep, at the phase step_phase, with a 10 ns edge, and is zero before
-bstep 0 source i={time >= tstep ? ipk2*sin(6.283185307*fsig*(time-tstep) + step_phase*3.141592654/180)*min(1, (time-tstep)/10n) : 0}
+* the edge comes from a PWL source so that its corners are breakpoints; without them the crest step stopped at
+* its edge with a time step too small
+vedge edge 0 dc 0 pwl(0 0 {tstep} 0 {tstep+10n} 1)
+bstep 0 source i={v(edge)*ipk2*sin(6.283185307*fsig*(time-tstep) + step_phase*3.141592654/180)}
 vinput source iin dc 0
 rnorton iin 0 1Meg
 cnorton iin 0 2p

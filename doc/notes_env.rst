@@ -157,6 +157,10 @@ figures are those of the peak detector with a dead zone that this circuit replac
      - floor_rms_na, signal_rms_na
      - 1.2 nA, 25.2 nA
      - 0.72 nA, 25.3 nA
+   * - step_crest, tt
+     - error_na (before, after), half_min_na
+     - stopped at the edge
+     - 1346 nA (50.5, 1346), -57.0 nA
    * - loops, tt
      - phase_margin_deg
      - 50.2 deg
@@ -196,6 +200,14 @@ Attack loop at 24 degrees (schematic).
    diode and lowers the loop gain by eight. The margin is now 73.7 and 73.8 degrees, and the hold still reaches
    25 uA within about 25 us of a full-scale step.
 
+Crest step stopped at its edge (bench).
+   The crest step bench stopped in both runs with a time step too small in Q1 of the PTAT core of clavik_bias,
+   at 274.85 us, as the simulator reached the 10 ns edge of the step at 275 us. Nothing in the channel moved
+   before the edge. The edge was a ramp inside the B source of the bench fixture, which gives the simulator no
+   breakpoint. It now comes from a PWL source, and the bench runs to its end. The zero-crossing step bench at tt
+   without mismatch gives 72.3 nA and half_min_na = 19.8 nA with the new fixture, against 75.4 nA and 20.2 nA
+   before it.
+
 Open points
 -----------
 
@@ -218,9 +230,10 @@ Without mismatch, error_before_na is mostly a DC difference of 43 nA between the
 halves' imbalance at 25 uA with the balance code at mid-scale, which the balance calibration will remove. The
 same imbalance gives about 50 nA while the hold attacks after the step.
 
-The crest step bench (``signoff sim signoff/clavik.toml step_crest --corner tt``) still stops with a time step
-too small in Q1 of the PTAT core of clavik_bias, in both runs, as the simulator reaches the 10 ns edge of the
-step at 275 us. Nothing in the channel moves before that edge.
+The crest step (``signoff sim signoff/clavik.toml step_crest --corner tt``) applies 20 uA within a 10 ns edge.
+I_b follows within about 0.15 us, but half N is starved for about 0.1 us (half_min_na = -57 nA), and the
+output differs from the held run by up to 1346 nA between 0.2 and 0.5 us after the edge, and by under 100 nA
+after that (error_before_na 50.5 nA). The envelope_step_crest row (200 nA at tt) is therefore still missed.
 
 The loop bench breaks the attack loop at the drain of xmav and the floor loop at the source of xmcf. The attack
 loop has no gain at the floor, where the hold rests below the attack threshold, and the floor loop none at
