@@ -206,7 +206,7 @@ Crest step stopped at its edge (bench).
    before the edge. The edge was a ramp inside the B source of the bench fixture, which gives the simulator no
    breakpoint. It now comes from a PWL source, and the bench runs to its end. The zero-crossing step bench at tt
    without mismatch gives 72.3 nA and half_min_na = 19.8 nA with the new fixture, against 75.4 nA and 20.2 nA
-   before it.
+   before it, and the thd and channel benches at tt give the same figures as before to the printed digits.
 
 Open points
 -----------
