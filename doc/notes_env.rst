@@ -4,7 +4,7 @@ Envelope bias: clavik_split and clavik_env
 The envelope bias is I_b = max(I_hold, k·\|i\|) with k = 1.25, taken at every instant. I_hold is the larger of
 the floor iref/5 and k times the peak of \|i\|. The maximum is formed by two comparison nodes in clavik_env, one
 for each sign of the input, whose positive excess is copied into both I_b outputs beside the hold. In steady state
-the excess is only the class-AB bias share of the comparison nodes, under about 40 nA of I_b at the crests, so
+the excess is only the class-AB bias share of the comparison nodes, roughly 45 nA of I_b at the crests, so
 I_b is the hold, and a run with iref at 125 uA holds I_b itself at 25 uA.
 
 Splitter outputs
