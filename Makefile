@@ -26,11 +26,17 @@ cells/clavik_ctrl.spice: build/ctrl/clavik_ctrl.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< --top clavik_ctrl --kit $(STDCELL)/spice/sg13g2_stdcell.spice \
 	  --source rtl/clavik_ctrl.sv -o $@
 
-# collector and emitter probes of every npn13G2, for the benches
-probes: benches/npn_probes.inc
+# collector and emitter probes of every npn13G2, and the input units of the halves as extracted, for the benches
+probes: benches/npn_probes.inc benches/half_probes.inc
 
 benches/npn_probes.inc: $(wildcard cells/*.spice) scripts/npn_probes.py
 	$(PYTHON) scripts/npn_probes.py --cells cells -o $@
+
+benches/half_probes.inc: build/extracted/clavik_core.spice scripts/half_probes.py
+	$(PYTHON) scripts/half_probes.py $< -o $@
+
+build/extracted/clavik_core.spice: build/gds/clavik_core.gds cells/clavik_core.spice cells/clavik_half.spice
+	signoff extract signoff/core.toml clavik_core
 
 # drawn core, from the kit's cells and pcells
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -236,19 +236,33 @@ def middlebrook(voltage_x, voltage_y, current_z):
     return (by_voltage * by_current - 1) / (by_voltage + by_current + 2)
 
 
-def half_inputs(table, units, halves=("xhalfp", "xhalfn"), path="xdut.xcore"):
+def half_units(text):
+    """([half P device paths], [half N device paths]) from the '* half p' and '* half n' lines of a probe file."""
+    halves = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == ["*", "half"]:
+            if len(words) < 4 or words[2] not in ("p", "n") or words[2] in halves:
+                raise MeasureError(f"unreadable probe line: {line!r}")
+            halves[words[2]] = words[3:]
+    if set(halves) != {"p", "n"}:
+        raise MeasureError("the probe file names the Q1 units of " + (" and ".join(sorted(halves)) or "no half"))
+    return halves["p"], halves["n"]
+
+
+def half_inputs(table, halves):
     """Current into each half's input diode array: collector plus base current of every Q1 unit, summed.
 
-    Returns one array per half, in the order of halves.
+    halves holds one list of device paths per half; returns one array per half, in that order.
     """
-    if not units:
-        raise MeasureError("no Q1 units named")
     currents = []
-    for half in halves:
+    for units in halves:
+        if not units:
+            raise MeasureError("no Q1 units named")
         total = 0.0
         for unit in units:
             for terminal in ("ic", "ib"):
-                total = total + column(table, f"@q.{path}.{half}.{unit}.qnpn13g2[{terminal}]")
+                total = total + column(table, f"@q.{unit}.qnpn13g2[{terminal}]")
         currents.append(total)
     return currents
 

@@ -10,15 +10,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from clavik_measure import (MeasureError, column, corner_frequency, gain_db, half_inputs, largest_difference,  # noqa: E402
-                            least_half, mean, device_totals, largest_vce, noise_totals, read_table, thd_db, tone_rms,
+from clavik_measure import (MeasureError, column, corner_frequency, gain_db, half_inputs, half_units,  # noqa: E402
+                            largest_difference, least_half, mean, device_totals, largest_vce, noise_totals, read_table, thd_db, tone_rms,
                             vce_pairs)
 
 SIGNAL = 10e3
 TONE = 1e6
 PROBES = Path(__file__).resolve().parent.parent / "benches" / "npn_probes.inc"
 STARTED_UA = 10.0
-Q1_UNITS = ("xq11", "xq12", "xq13", "xq14")
+HALF_PROBES = PROBES.parent / "half_probes.inc"
 START_CASES = ("vdd_first_1us", "vddd_first_1us", "vdd_first_100us", "vddd_first_100us", "vdd_first_1ms",
                "vddd_first_1ms", "vddd_absent", "en_edges")
 
@@ -31,7 +31,7 @@ def half_figures(runs):
     """Least current into either half and its least share of the bias, over every (table, start, stop) run."""
     least, share = [], []
     for table, start, stop in runs:
-        positive, negative = half_inputs(table, Q1_UNITS)
+        positive, negative = half_inputs(table, half_units(HALF_PROBES.read_text()))
         current, ratio = least_half(column(table, "time"), positive, negative, start, stop)
         least.append(current)
         share.append(ratio)

@@ -207,34 +207,49 @@ def test_core_bench_fails_on_missing_or_garbled_table(tmp_path):
     assert result.returncode != 0 and "f3db_khz" not in result.stdout
 
 
-def q1_table(positive, negative, units=("xq11", "xq12")):
+def q1_table(positive, negative, units=("x75", "x76")):
     """A table whose Q1 units share each half's current, three quarters as collector and a quarter as base."""
     table = {"time": np.linspace(0.0, 1e-3, len(positive))}
-    for half, current in (("xhalfp", positive), ("xhalfn", negative)):
-        for unit in units:
-            table[f"@q.xdut.xcore.{half}.{unit}.qnpn13g2[ic]"] = 0.75 * current / len(units)
-            table[f"@q.xdut.xcore.{half}.{unit}.qnpn13g2[ib]"] = 0.25 * current / len(units)
-    return table
+    halves = ([f"xdut.xcore.{unit}" for unit in units], [f"xdut.xcore.{unit}n" for unit in units])
+    for paths, current in zip(halves, (positive, negative)):
+        for path in paths:
+            table[f"@q.{path}.qnpn13g2[ic]"] = 0.75 * current / len(paths)
+            table[f"@q.{path}.qnpn13g2[ib]"] = 0.25 * current / len(paths)
+    return table, halves
 
 
 def test_half_inputs_sum_collector_and_base_of_every_unit():
     time = np.linspace(0.0, 1e-3, 2001)
     bias, signal = 1e-6, sine(time, 0.8e-6, 10e3)
-    positive, negative = measure.half_inputs(q1_table(bias + signal, bias - signal), ("xq11", "xq12"))
+    table, halves = q1_table(bias + signal, bias - signal)
+    positive, negative = measure.half_inputs(table, halves)
     assert np.allclose(positive, bias + signal, rtol=1e-12)
     assert np.allclose(negative, bias - signal, rtol=1e-12)
 
 
 def test_half_inputs_fail_on_a_missing_unit_or_terminal():
     current = np.ones(11) * 1e-6
+    table, halves = q1_table(current, current, ("x75",))
     with pytest.raises(measure.MeasureError):
-        measure.half_inputs(q1_table(current, current, ("xq11",)), ("xq11", "xq12"))
-    table = q1_table(current, current)
-    del table["@q.xdut.xcore.xhalfn.xq12.qnpn13g2[ib]"]
+        measure.half_inputs(table, (halves[0] + ["xdut.xcore.x76"], halves[1]))
+    table, halves = q1_table(current, current)
+    del table["@q.xdut.xcore.x76n.qnpn13g2[ib]"]
     with pytest.raises(measure.MeasureError):
-        measure.half_inputs(table, ("xq11", "xq12"))
+        measure.half_inputs(table, halves)
     with pytest.raises(measure.MeasureError):
-        measure.half_inputs(table, ())
+        measure.half_inputs(table, ([], halves[1]))
+
+
+def test_half_units_read_from_the_probe_file_in_order():
+    text = "* generated\n* half n xdut.xcore.x83 xdut.xcore.x84\n* half p xdut.xcore.x75 xdut.xcore.x76\n.save x\n"
+    assert measure.half_units(text) == (["xdut.xcore.x75", "xdut.xcore.x76"], ["xdut.xcore.x83", "xdut.xcore.x84"])
+
+
+def test_half_units_fail_on_a_missing_or_garbled_half():
+    for text in ("* half p xdut.xcore.x75\n", "* half p\n* half n xdut.xcore.x83\n",
+                 "* half p a\n* half q b\n", "* half p a\n* half p b\n* half n c\n", ""):
+        with pytest.raises(measure.MeasureError):
+            measure.half_units(text)
 
 
 def test_least_half_of_a_known_bias_in_both_orders():

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import netlist_spice  # noqa: E402
+import half_probes  # noqa: E402
 import npn_probes  # noqa: E402
 
 KIT = {"sg13g2_nand2_1": ["Y", "A", "B", "VDD", "VSS"], "sg13g2_buf_1": ["X", "A", "VDD", "VSS"]}
@@ -61,6 +62,44 @@ def test_probes_also_name_the_nodes_of_an_extracted_block(tmp_path):
     npn_probes.main(["--cells", str(cells), "--top", "top", "--nodes", "n1 n2 0", "-o", str(out)])
     line = out.read_text().splitlines()[1]
     assert line.startswith(".save v(n2) v(xdut.xc.xh1.p) v(xdut.xc.xh1_p) $ vce n2 xdut.xc.xh1.p xdut.xc.xh1.xq1")
+
+
+FLAT_CORE = (".subckt clavik_core ap an op on vss\nX3 an an rail vss npn13g2 nx=1\nX1 ap ap rail vss npn13g2 nx=1\n"
+             "X2 op ap x vss npn13g2 nx=1\n{extra}.ends\n")
+
+
+def test_half_probes_find_the_input_units_by_their_nets(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(FLAT_CORE.format(extra="X4 ap ap rail vss npn13g2 nx=1\nX5 ap ap rail vss npn13g2 nx=1\n"
+                                              "X6 ap ap rail vss npn13g2 nx=1\nX7 an an rail vss npn13g2 nx=1\n"
+                                              "X8 an an rail vss npn13g2 nx=1\nX9 an an rail vss npn13g2 nx=1\n"))
+    out = tmp_path / "half.inc"
+    half_probes.main([str(netlist), "-o", str(out)])
+    lines = out.read_text().splitlines()
+    assert lines[1] == "* half p xdut.xcore.x1 xdut.xcore.x4 xdut.xcore.x5 xdut.xcore.x6"
+    assert lines[2] == "* half n xdut.xcore.x3 xdut.xcore.x7 xdut.xcore.x8 xdut.xcore.x9"
+    assert ".save @q.xdut.xcore.x1.qnpn13g2[ic] @q.xdut.xcore.x1.qnpn13g2[ib]" in lines
+    assert not any("x2." in line for line in lines)
+
+
+def test_half_probes_follow_the_schematic_hierarchy(tmp_path):
+    half = ".subckt half a o vss\n" + "".join(f"xq1{k} a a rail vss npn13G2 Nx=1\n" for k in range(4)) + ".ends\n"
+    core = ".subckt clavik_core ap an op on vss\nxhalfp ap op vss half\nxhalfn an on vss half\n.ends\n"
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(core + half)
+    out = tmp_path / "half.inc"
+    half_probes.main([str(netlist), "-o", str(out)])
+    assert out.read_text().splitlines()[2].startswith("* half n xdut.xcore.xhalfn.xq10 ")
+
+
+def test_half_probes_refuse_a_core_without_four_units_a_half(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(FLAT_CORE.format(extra=""))
+    with pytest.raises(SystemExit):
+        half_probes.main([str(netlist), "-o", str(tmp_path / "half.inc")])
+    netlist.write_text(".subckt other a vss\n.ends\n")
+    with pytest.raises(SystemExit):
+        half_probes.main([str(netlist), "-o", str(tmp_path / "half.inc")])
 
 
 def test_measure_fails_on_missing_tables(tmp_path):
