@@ -20,10 +20,7 @@ XMK1 k1 k1 vdd vdd sg13_hv_pmos w=1u l=20u as=0.48p ad=0.48p ps=2.96u pd=2.96u ;
 XMK2 kb kb k1 k1 sg13_hv_pmos w=1u l=20u as=0.48p ad=0.48p ps=2.96u pd=2.96u ; weak so the cascode gate sits low
 
 * side P input diode and copies
-XMDP1 op op vdd vdd sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of four, sets the quarter copies
-XMDP2 op op vdd vdd sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of four, sets the quarter copies
-XMDP3 op op vdd vdd sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of four, sets the quarter copies
-XMDP4 op op vdd vdd sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of four, sets the quarter copies
+XMDP1 op op vdd vdd sg13_hv_pmos w=32u l=2u ng=4 as=15.36p ad=15.36p ps=67.84u pd=67.84u ; four units, sets the quarter copies
 XMQP sp op vdd vdd sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; one unit for a quarter
 XMXP ndp op vdd vdd sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; one unit for a quarter
 XMNP ndp ndp vss vss sg13_hv_nmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u ; long for matching
@@ -31,26 +28,14 @@ XMMP sn ndp vss vss sg13_hv_nmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u ;
 
 * side P common-mode source and cascode
 XRAP vdd ap vss rppd w=0.5u l=100u ; 51 kohm sets the white noise
-XMAP1 sp icm ap vdd sg13_hv_pmos w=8u l=16u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of ten, large against flicker
-XMAP2 sp icm ap vdd sg13_hv_pmos w=8u l=16u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of ten, large against flicker
-XMAP3 sp icm ap vdd sg13_hv_pmos w=8u l=16u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of ten, large against flicker
-XMAP4 sp icm ap vdd sg13_hv_pmos w=8u l=16u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of ten, large against flicker
-XMAP5 sp icm ap vdd sg13_hv_pmos w=8u l=16u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of ten, large against flicker
-XMAP6 sp icm ap vdd sg13_hv_pmos w=8u l=16u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of ten, large against flicker
-XMAP7 sp icm ap vdd sg13_hv_pmos w=8u l=16u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of ten, large against flicker
-XMAP8 sp icm ap vdd sg13_hv_pmos w=8u l=16u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of ten, large against flicker
-XMAP9 sp icm ap vdd sg13_hv_pmos w=8u l=16u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of ten, large against flicker
-XMAP10 sp icm ap vdd sg13_hv_pmos w=8u l=16u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of ten, large against flicker
+XMAP1 sp icm ap vdd sg13_hv_pmos w=80u l=16u ng=10 as=38.4p ad=38.4p ps=169.6u pd=169.6u ; ten units, large against flicker
 XMKP outp kb sp sp sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; wide enough for 23 ua
 XWP1 sp vss cparasitic c=20f ; estimated wire load
 XWP2 op vss cparasitic c=10f ; estimated wire load
 XWP3 ndp vss cparasitic c=10f ; estimated wire load
 
 * side N input diode and copies
-XMDN1 on on vdd vdd sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of four, sets the quarter copies
-XMDN2 on on vdd vdd sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of four, sets the quarter copies
-XMDN3 on on vdd vdd sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of four, sets the quarter copies
-XMDN4 on on vdd vdd sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of four, sets the quarter copies
+XMDN1 on on vdd vdd sg13_hv_pmos w=32u l=2u ng=4 as=15.36p ad=15.36p ps=67.84u pd=67.84u ; four units, sets the quarter copies
 XMQN sn on vdd vdd sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; one unit for a quarter
 XMXN ndn on vdd vdd sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; one unit for a quarter
 XMNN ndn ndn vss vss sg13_hv_nmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u ; long for matching
@@ -58,16 +43,7 @@ XMMN sp ndn vss vss sg13_hv_nmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u ;
 
 * side N common-mode source and cascode
 XRAN vdd an vss rppd w=0.5u l=100u ; 51 kohm sets the white noise
-XMAN1 sn icm an vdd sg13_hv_pmos w=8u l=16u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of ten, large against flicker
-XMAN2 sn icm an vdd sg13_hv_pmos w=8u l=16u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of ten, large against flicker
-XMAN3 sn icm an vdd sg13_hv_pmos w=8u l=16u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of ten, large against flicker
-XMAN4 sn icm an vdd sg13_hv_pmos w=8u l=16u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of ten, large against flicker
-XMAN5 sn icm an vdd sg13_hv_pmos w=8u l=16u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of ten, large against flicker
-XMAN6 sn icm an vdd sg13_hv_pmos w=8u l=16u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of ten, large against flicker
-XMAN7 sn icm an vdd sg13_hv_pmos w=8u l=16u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of ten, large against flicker
-XMAN8 sn icm an vdd sg13_hv_pmos w=8u l=16u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of ten, large against flicker
-XMAN9 sn icm an vdd sg13_hv_pmos w=8u l=16u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of ten, large against flicker
-XMAN10 sn icm an vdd sg13_hv_pmos w=8u l=16u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; unit of ten, large against flicker
+XMAN1 sn icm an vdd sg13_hv_pmos w=80u l=16u ng=10 as=38.4p ad=38.4p ps=169.6u pd=169.6u ; ten units, large against flicker
 XMKN outn kb sn sn sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=40.96u pd=40.96u ; wide enough for 23 ua
 XWN1 sn vss cparasitic c=20f ; estimated wire load
 XWN2 on vss cparasitic c=10f ; estimated wire load
