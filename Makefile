@@ -4,7 +4,7 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 CONFIG := signoff/clavik.toml
 
-.PHONY: all deps ctrl probes channel test signoff plots clean
+.PHONY: all deps ctrl probes channel test signoff plots clean supply-shares
 
 all: ctrl probes
 
@@ -35,6 +35,30 @@ benches/npn_probes.inc: $(wildcard cells/*.spice) scripts/npn_probes.py
 # the whole channel at the typical corner
 channel: deps ctrl probes
 	signoff sim $(CONFIG) channel --corner tt
+
+# each block's share of the 1 MHz supply tone at the output, tt without mismatch, floor and 20 uA peak;
+# two ngspice runs side by side, about 25 minutes
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+SHARES := build/shares
+
+supply-shares: deps ctrl probes
+	for level in floor signal; do \
+	  mkdir -p $(SHARES)/$$level; \
+	  printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi $(OSDI)/mosvar.osdi\nosdi $(OSDI)/psp103.osdi\nosdi $(OSDI)/psp103_nqs.osdi\nosdi $(OSDI)/r3_cmc.osdi\n' \
+	    > $(SHARES)/$$level/.spiceinit; \
+	  { echo "clavik supply tone shares, tt, $$level"; \
+	    for lib in "cornerMOSlv.lib mos_tt" "cornerMOShv.lib mos_tt" "cornerRES.lib res_typ" "cornerCAP.lib cap_typ" \
+	      "cornerHBT.lib hbt_typ" "cornerDIO.lib dio_tt"; do set -- $$lib; echo ".lib $(MODELS)/$$1 $$2"; done; \
+	    echo ".option seed=1 method=gear reltol=1e-3 trtol=1 rshunt=1e12"; \
+	    echo ".temp 27"; \
+	    echo ".param vdd=3.3 vddd=1.2 ipk=$$( [ $$level = floor ] && echo 0 || echo 20u )"; \
+	    echo ".include $(STDCELL)/spice/sg13g2_stdcell.spice"; \
+	    echo ".include $(CURDIR)/benches/supply_shares.sp"; \
+	    echo ".end"; } > $(SHARES)/$$level/run.sp; \
+	  (cd $(SHARES)/$$level && ngspice -b run.sp > run.log 2>&1) & \
+	done; wait
+	SIGNOFF_DIR=$(SHARES) $(PYTHON) scripts/measure.py supply_shares
 
 test: deps ctrl probes
 	$(PYTHON) -m pytest -q tests

@@ -95,6 +95,20 @@ def supply(folder):
     return figures
 
 
+SHARE_BLOCKS = ("bias", "shift", "split", "env", "core", "sub", "all")
+
+
+def supply_shares(folder):
+    """Output tone with the supply tone on one block's pin alone, at the floor and at 20 uA peak."""
+    figures = {}
+    for level in ("floor", "signal"):
+        for block in SHARE_BLOCKS:
+            table = read_table(folder / level / f"shares_{block}.dat")
+            figures[f"{block}_{level}_na"] = 1e9 * tone_rms(column(table, "time"), differential(table), TONE,
+                                                            100e-6, 200e-6)
+    return figures
+
+
 def idle(folder):
     table = read_table(folder / "idle.dat")
     time = column(table, "time")
@@ -147,7 +161,8 @@ def noise(folder):
 
 
 BENCHES = {"channel": channel, "ac": ac, "thd": thd, "step": step, "noise": noise, "supply": supply, "idle": idle,
-           "start": start, "step_crest": step_crest, "trim": trim}
+           "start": start, "step_crest": step_crest, "trim": trim,
+           "supply_shares": supply_shares}
 
 
 def main(argv):

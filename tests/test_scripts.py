@@ -1,9 +1,11 @@
 import json
+import math
 import os
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -82,3 +84,30 @@ def test_loop_cut_refuses_a_missing_instance_or_two_nets():
     with pytest.raises(loops.MeasureError):
         loops.retarget("xa in out vss other\n", "xa", "amp")
     assert loops.retarget("xa in out vss amp\n", "xa", "amp") == "xa in out vss loop_cut\n"
+
+
+def shares_table(path, amplitude):
+    time = np.linspace(0.0, 200e-6, 40001)
+    tone = amplitude * np.sin(2 * np.pi * 1e6 * time)
+    rows = "\n".join(f" {t:.9e} {t:.9e} {a:.9e} {t:.9e} {-a:.9e}" for t, a in zip(time, tone))
+    path.write_text(" time time i(vsense_p) time i(vsense_n)\n" + rows + "\n")
+
+
+def test_supply_shares_name_the_block_and_level(tmp_path):
+    blocks = ("bias", "shift", "split", "env", "core", "sub", "all")
+    for level, scale in (("floor", 1e-9), ("signal", 4e-9)):
+        (tmp_path / level).mkdir()
+        for index, block in enumerate(blocks):
+            shares_table(tmp_path / level / f"shares_{block}.dat", scale * (index + 1) * math.sqrt(2) / 2)
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), "supply_shares"], capture_output=True,
+                          text=True, env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["bias_floor_na"]) == pytest.approx(1.0, rel=0.01)
+    assert float(figures["shift_floor_na"]) == pytest.approx(2.0, rel=0.01)
+    assert float(figures["all_signal_na"]) == pytest.approx(28.0, rel=0.01)
+    (tmp_path / "signal" / "shares_env.dat").unlink()
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), "supply_shares"], capture_output=True,
+                          text=True, env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 1
+    assert " = " not in done.stdout
