@@ -5,8 +5,8 @@ clavik start-up over supply ramps of 1 us, 100 us and 1 ms in both orders, vddd 
 .param vdd_start=0 tvdd=10u vddd_start=0 tvddd=30u ramp=1u
 .save i(vsupply) v(xdut.en_h)
 
-* the bias and the shifters switch within nanoseconds while vddd crosses about 0.64 V; the default time-step
-* control and a 100 ns ceiling are needed to pass that point
+* the shifters release their latches as vddd crosses 0.77 to 0.91 V and the bias starts within nanoseconds;
+* the default time-step control and a 100 ns ceiling are used there
 .options trtol=7
 
 .control
