@@ -63,7 +63,15 @@ MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 SHARES := build/shares
 
-supply-shares: deps ctrl probes
+# the product's top with one vdd pin for each block, so that a tone can reach one block's supply alone
+$(SHARES)/clavik_top_supplies.spice: cells/clavik_top.spice
+	mkdir -p $(SHARES)
+	sed -E -e 's/^\.subckt clavik_top (.*) vdd vddd vss/.subckt clavik_top_supplies \1 vdd_shift vdd_bias vdd_split vdd_env vdd_core vdd_sub vddd vss/' \
+	  -e 's/ vdd vss clavik_(shift|bias|split|env|core|sub)$$/ vdd_\1 vss clavik_\1/' \
+	  -e 's/^\.ends clavik_top/.ends clavik_top_supplies/' -e 's#^\.include #.include $(CURDIR)/cells/#' $< > $@
+	grep -q "vdd_sub vss clavik_sub" $@ && ! grep -Eq " vdd vss clavik_" $@
+
+supply-shares: deps ctrl probes $(SHARES)/clavik_top_supplies.spice
 	for level in floor signal; do \
 	  mkdir -p $(SHARES)/$$level; \
 	  printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi $(OSDI)/mosvar.osdi\nosdi $(OSDI)/psp103.osdi\nosdi $(OSDI)/psp103_nqs.osdi\nosdi $(OSDI)/r3_cmc.osdi\n' \
@@ -75,6 +83,7 @@ supply-shares: deps ctrl probes
 	    echo ".temp 27"; \
 	    echo ".param vdd=3.3 vddd=1.2 ipk=$$( [ $$level = floor ] && echo 0 || echo 20u )"; \
 	    echo ".include $(STDCELL)/spice/sg13g2_stdcell.spice"; \
+	    echo ".include $(CURDIR)/$(SHARES)/clavik_top_supplies.spice"; \
 	    echo ".include $(CURDIR)/benches/supply_shares.sp"; \
 	    echo ".end"; } > $(SHARES)/$$level/run.sp; \
 	  (cd $(SHARES)/$$level && ngspice -b run.sp > run.log 2>&1) & \

@@ -1,6 +1,6 @@
 * clavik output for 10 mV rms at 1 MHz on one block's vdd pin at a time, then on all of them;
-* the including deck sets the corner, ipk for the level, and runs this in its own folder
-.include clavik_top_supplies.spice
+* the including deck sets the corner, ipk for the level, includes the top with one vdd pin for each block
+* (make supply-shares) and runs this in its own folder
 
 .param fsig=10k tsig=50u iref_dc=1u ten=10u tone=14.142m
 .param on_shift=0 on_bias=0 on_split=0 on_env=0 on_core=0 on_sub=0
