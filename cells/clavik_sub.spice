@@ -20,11 +20,15 @@ XMK1 k1 k1 vdd vdd sg13_hv_pmos w=1u l=20u as=0.48p ad=0.48p ps=2.96u pd=2.96u ;
 XMK2 kb kb k1 k1 sg13_hv_pmos w=1u l=20u as=0.48p ad=0.48p ps=2.96u pd=2.96u ; weak so the cascode gate sits low
 
 * side P input diode and copies
+* the cascoded nmos mirror keeps the cross copy's drain at its diode's voltage, because at the floor the
+* mirror runs in weak inversion, where 1.5 V more drain voltage made the copy 7 % larger
 XMDP1 op op vdd vdd sg13_hv_pmos w=32u l=2u ng=4 as=15.36p ad=15.36p ps=67.84u pd=67.84u ; four units, sets the quarter copies
 XMQP sp op vdd vdd sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; one unit for a quarter
-XMXP ndp op vdd vdd sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; one unit for a quarter
+XMXP ncp op vdd vdd sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; one unit for a quarter
 XMNP ndp ndp vss vss sg13_hv_nmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u ; long for matching
-XMMP sn ndp vss vss sg13_hv_nmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u ; same as its diode
+XMCP ncp ncp ndp vss sg13_hv_nmos w=4u l=1u as=1.92p ad=1.92p ps=8.96u pd=8.96u ; stacked diode sets the cascode gate
+XMMP mp ndp vss vss sg13_hv_nmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u ; same as its diode
+XMOP sn ncp mp vss sg13_hv_nmos w=4u l=1u as=1.92p ad=1.92p ps=8.96u pd=8.96u ; holds the copy's drain at the diode's
 
 * side P common-mode source and cascode
 XRAP vdd ap vss rppd w=0.5u l=100u ; 51 kohm sets the white noise
@@ -37,9 +41,11 @@ XWP3 ndp vss cparasitic c=10f ; estimated wire load
 * side N input diode and copies
 XMDN1 on on vdd vdd sg13_hv_pmos w=32u l=2u ng=4 as=15.36p ad=15.36p ps=67.84u pd=67.84u ; four units, sets the quarter copies
 XMQN sn on vdd vdd sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; one unit for a quarter
-XMXN ndn on vdd vdd sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; one unit for a quarter
+XMXN ncn on vdd vdd sg13_hv_pmos w=8u l=2u as=3.84p ad=3.84p ps=16.96u pd=16.96u ; one unit for a quarter
 XMNN ndn ndn vss vss sg13_hv_nmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u ; long for matching
-XMMN sp ndn vss vss sg13_hv_nmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u ; same as its diode
+XMCN ncn ncn ndn vss sg13_hv_nmos w=4u l=1u as=1.92p ad=1.92p ps=8.96u pd=8.96u ; stacked diode sets the cascode gate
+XMMN mn ndn vss vss sg13_hv_nmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u ; same as its diode
+XMON sp ncn mn vss sg13_hv_nmos w=4u l=1u as=1.92p ad=1.92p ps=8.96u pd=8.96u ; holds the copy's drain at the diode's
 
 * side N common-mode source and cascode
 XRAN vdd an vss rppd w=0.5u l=100u ; 51 kohm sets the white noise

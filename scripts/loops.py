@@ -25,6 +25,7 @@ LOOPS = [
     ("split_main", "clavik_split", [("xls1", 2), ("xls1", 3), ("xtl1", 0)], "driver", "xdut.xsplit"),
     ("split_regulator", "clavik_split", [("xls3", 2), ("xls3", 3), ("xtl3", 0)], "driver", "xdut.xsplit"),
     ("bias_ptat", "clavik_bias", [("xn11", 1)], "load", "xdut.xbias"),
+    ("bias_vbe", "clavik_bias", [("xn310", 1)], "load", "xdut.xbias"),
     ("core_follower", "clavik_half", [("xmf", 2), ("xmp", 0)], "driver", "xdut.xcore.xhalfp"),
     ("env_attack", "clavik_env", [("xmav", 0)], "driver", "xdut.xenv"),
     ("env_floor", "clavik_env", [("xmcf", 2)], "driver", "xdut.xenv"),
