@@ -107,10 +107,11 @@ plots:
 # the crossings of the supply, temperature and process ranges, outside CI; one bench per job, its corners in turn
 CROSSINGS := slow_cold_high fast_hot_low wcs_ff_hot bcs_ss_cold
 CROSSING_BENCHES := ac noise idle thd
+CROSSING_JOBS ?= 4
 
 crossings: deps ctrl probes gds
 	mkdir -p build/crossings
-	$(MAKE) -j4 $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_BENCHES)))
+	$(MAKE) -j$(CROSSING_JOBS) $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_BENCHES)))
 	cat $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_BENCHES)))
 
 build/crossings/%.txt: FORCE
