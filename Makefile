@@ -4,7 +4,7 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 CONFIG := signoff/clavik.toml
 
-.PHONY: all deps ctrl probes gds png channel test signoff plots clean crossings supply-shares
+.PHONY: all deps ctrl probes gds extracted png channel test signoff plots clean crossings supply-shares
 
 all: ctrl probes
 
@@ -38,6 +38,14 @@ benches/half_probes.inc: build/extracted/clavik_core.spice scripts/half_probes.p
 build/extracted/clavik_core.spice: build/gds/clavik_core.gds cells/clavik_core.spice cells/clavik_half.spice
 	signoff extract signoff/core.toml clavik_core
 
+# the extracted core as the channel simulates it: self-heating off in every npn13G2, as in the schematic,
+# because the kit's default (selft=1) stalls the transient as the currents start from zero in the cold
+extracted: build/extracted/clavik_core_sim.spice
+
+build/extracted/clavik_core_sim.spice: build/extracted/clavik_core.spice
+	sed -E 's/^([Xx][^ ]* ([^ ]+ ){4}npn13g2( .*)?)$$/\1 selft=0/I' $< > $@
+	test "$$(grep -ci ' npn13g2 .*selft=0$$' $@)" = "$$(grep -ci ' npn13g2' $<)"
+
 # drawn core, from the kit's cells and pcells
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -54,7 +62,7 @@ doc/core_layout.png: build/gds/clavik_core.gds layout/core_png.py
 	klayout -zz -r layout/core_png.py
 
 # the whole channel at the typical corner
-channel: deps ctrl probes gds
+channel: deps ctrl probes gds extracted
 	signoff sim $(CONFIG) channel --corner tt
 
 # each block's share of the 1 MHz supply tone at the output, tt without mismatch, floor and 20 uA peak;
@@ -93,7 +101,7 @@ supply-shares: deps ctrl probes $(SHARES)/clavik_top_supplies.spice
 test: deps ctrl probes
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps ctrl probes gds
+signoff: deps ctrl probes gds extracted
 	signoff run $(CONFIG)
 
 clean:
@@ -109,7 +117,7 @@ CROSSINGS := slow_cold_high fast_hot_low wcs_ff_hot bcs_ss_cold
 CROSSING_BENCHES := ac noise idle thd
 CROSSING_JOBS ?= 4
 
-crossings: deps ctrl probes gds
+crossings: deps ctrl probes gds extracted
 	mkdir -p build/crossings
 	$(MAKE) -j$(CROSSING_JOBS) $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_BENCHES)))
 	cat $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_BENCHES)))
