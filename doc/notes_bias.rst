@@ -63,7 +63,7 @@ after is the merged netlist with the quiet rail.
      - supply_ua 32.07 uA
    * - start
      - 13 min 43 s, stops
-     - 11 min 40 s, stops
+     - 12 min 0 s, stops
      - no figure
      - no figure
 
@@ -151,8 +151,7 @@ Start-up
 The start bench (`signoff sim signoff/clavik.toml start --corner CORNER`, schematic) still stops with a time
 step too small in some cases at every corner, so it prints neither start.failures nor start.vce_max_v. The
 table gives each case's end: the vdd current over its last 20 us where the run completed, or the time at which
-it stopped. The tt run was made before the fine line was copied from pt; slow and fast are on the committed
-netlist.
+it stopped. Every run is on the committed netlist.
 
 .. list-table::
    :header-rows: 1
@@ -162,11 +161,11 @@ netlist.
      - slow
      - fast
    * - vdd first, 1 us
-     - 30.94 uA
+     - 30.92 uA
      - stops at 52.6 us (en edge)
      - stops at 50.3 us (en edge)
    * - vddd first, 1 us
-     - 30.94 uA
+     - 30.93 uA
      - 27.12 uA
      - 37.04 uA
    * - vdd first, 100 us
@@ -174,7 +173,7 @@ netlist.
      - stops at 234.2 us
      - stops at 207.7 us
    * - vddd first, 100 us
-     - 32.02 uA
+     - 32.01 uA
      - stops at 201.2 us
      - 37.38 uA
    * - vdd first, 1 ms
@@ -182,7 +181,7 @@ netlist.
      - stops at 817.8 us
      - stops at 470.9 us
    * - vddd first, 1 ms
-     - 32.68 uA
+     - 32.67 uA
      - stops at 640.8 us
      - 38.13 uA
    * - vddd absent for 1 ms
@@ -190,13 +189,13 @@ netlist.
      - 28.19 uA
      - stops at 10.4 us (vdd ramp)
    * - en edges
-     - 31.61 uA
+     - 31.70 uA with en high, 0.34 uA with en low, stops at 200.2 us (second en edge)
      - 27.13 uA
      - stops at 50.3 us (en edge)
 
 With vddd absent at tt, en_h stayed below 2 nV and vdd drew 44 nA from 0.5 to 1 ms. The largest npn13G2
-collector-emitter voltage in the runs of slow and fast, completed or not, was 1.06 V (slow) and 0.89 V (fast).
-Run times were 11 min 40 s (tt), 10 min 25 s (slow) and 7 min 14 s (fast).
+collector-emitter voltage in the runs, completed or not, was 0.99 V (tt), 1.06 V (slow) and 0.89 V (fast). Run
+times were 12 min 0 s (tt), 10 min 25 s (slow) and 7 min 14 s (fast).
 
 Design failures
 ---------------
@@ -222,7 +221,7 @@ Stall at the detector's own switching point (schematic).
 
 Start bench still stops (schematic, open).
    The runs stop at two kinds of event: where the shifters release their latches during a slow vddd ramp with
-   vdd already up (tt, slow, fast), and at the rising edge of en_h with both supplies up (slow, fast). The trouble
+   vdd already up (tt, slow, fast), and at a rising edge of en_h with both supplies up (tt, slow, fast). The trouble
    element reported is nearly always Q1 or Q2 of the PTAT core. A 45 us deck of the whole channel that ramps vddd
    at the 100 us rate reproduces the first kind in 30 s. In it the run passes with a 20 ns time-step ceiling or
    with reltol 1e-4, and stops with ceilings of 100 and 500 ns, with 200 Newton iterations per time point and
