@@ -5,10 +5,6 @@ clavik start-up over supply ramps of 1 us, 100 us and 1 ms in both orders, vddd 
 .param vdd_start=0 tvdd=10u vddd_start=0 tvddd=30u ramp=1u
 .save i(vsupply) v(xdut.en_h)
 
-* the shifters release their latches as vddd crosses 0.77 to 0.91 V and the bias starts within nanoseconds;
-* the default time-step control and a 100 ns ceiling are used there
-.options trtol=7
-
 .control
 set wr_singlescale
 set wr_vecnames

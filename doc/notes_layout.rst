@@ -1,226 +1,0 @@
-Layout of clavik_core
-=====================
-
-clavik_core is drawn by layout/clavik_core.py, a KLayout script that `make gds` runs to write
-build/gds/clavik_core.gds. The npn13G2 units are instances of the kit's fixed cell from sg13g2_pr.gds, the MOS
-devices and the capacitors come from the kit's PCells (nmosHV, cmim, ptap1), and all wiring is drawn as straight
-segments. `make png` draws doc/core_layout.png from the GDS.
-
-.. image:: core_layout.png
-
-Floorplan
----------
-
-The cell measures 334.8 by 225.6 um (75,541 um\ :sup:`2`, the figure clavik_core.area_um2). From left to right
-it contains:
-
-- the capacitor quad, two rows of two cap_cmim units with a 12 um channel between the rows that carries the X
-  buses of both halves,
-- the HBT array of 40 unit npn13G2 in four rows of ten, at the height of that channel,
-- 18 vertical Metal4 trunks, one for each net that leaves the array or joins the MOS devices,
-- one column of MOS devices, half P above the level of the array and half N with the shared follower bias MB
-  below it, each device with its own substrate tie and each half's damping capacitor XK at the end of its column.
-
-Every connection from the array and from the MOS column is a horizontal Metal3 wire to its trunk. The array's
-collector, base and emitter pins are taken to Metal2 stubs, which run vertically into the routing channel
-above or below their row and land on one Metal3 track for each net. The X tracks run on into the capacitor
-channel and take the top plates through their TopMetal1 tabs, so X has no trunk. The bottom plates of each
-capacitor row are joined into one Metal5 strip on the rail, which is fed from the rail trunk.
-
-Ports are labelled in the top cell on Metal4 pins at the top of their trunks (ap, an, op, on, i2p, i2n, ibc, vdd,
-vss) and on Metal3 pins at the left end of the X tracks (i3p, i3n).
-
-Array pattern
--------------
-
-The units of each transistor position and the eight rail diodes share one centroid, the centre of the array.
-Rows 1 and 3 are rotated by 180 degrees, so that the collectors of rows 0 and 1 (and of rows 2 and 3) face
-each other across one channel and the bases and emitters of rows 1 and 2 share the central channel, which also
-holds the X tracks.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Columns 0 to 9
-   * - 3 (rotated)
-     - R, Q1P, Q4N, Q1N, Q4P, Q4P, Q1N, Q4N, Q1P, R
-   * - 2
-     - R, Q2P, Q3N, Q2N, Q3P, Q3P, Q2N, Q3N, Q2P, R
-   * - 1 (rotated)
-     - R, Q2P, Q3N, Q2N, Q3P, Q3P, Q2N, Q3N, Q2P, R
-   * - 0
-     - R, Q1P, Q4N, Q1N, Q4P, Q4P, Q1N, Q4N, Q1P, R
-
-R is a rail diode and QkP, QkN a unit of Qk in half P or N. The capacitor units form a cross-coupled quad:
-half P takes the lower left and upper right units, half N the other two.
-
-Netlist changes for the layout
-------------------------------
-
-The estimated wire loads (cparasitic) were removed from clavik_core.spice and clavik_half.spice, because the
-extracted netlist replaces them. The kit's DRC deck limits one MIM to 5,625 um\ :sup:`2`, so each half's
-102.6 um square capacitor is split into two units of 102.6 by 51.3 um (XC1, XC2), which keep the total area
-exactly. Two units rather than four keep the top-plate perimeter short: the model's perimeter term grows from
-16.4 to 24.6 fF per half, and the extracted fringe on X falls with it. No other size or connection was changed.
-The MOS devices are drawn with fingers (MS and MF eight of 10 um, MC4 six of 10 um), which netgen merges back
-into the schematic's single devices.
-
-Extracted capacitance
----------------------
-
-From `signoff extract signoff/core.toml clavik_core` (Magic, capacitance only), summed over every coupling
-capacitor of the net:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Net
-     - Total
-     - To vss
-     - To the rail
-     - To the other X
-     - To signal nets
-   * - X of half P (i3p)
-     - 62.3 fF
-     - 38.9 fF
-     - 15.5 fF
-     - 2.1 fF
-     - 5.8 fF
-   * - X of half N (i3n)
-     - 61.5 fF
-     - 36.3 fF
-     - 17.2 fF
-     - 2.1 fF
-     - 5.9 fF
-   * - Y of half P (i2p)
-     - 42.1 fF
-     - 21.9 fF
-     -
-     -
-     - 20.3 fF
-   * - Y of half N (i2n)
-     - 41.3 fF
-     - 21.2 fF
-     -
-     -
-     - 20.1 fF
-
-X carries 0.39 % of its 15.79 pF. Most of it is the fringe of the top plates and the X bus in the capacitor
-channel. Note that capacitance on Y lowers the cutoff as much as capacitance on X, because the I2 loop holds Q3
-at I2 and Y follows X, so the charge for Y is taken from X. With 100 fF added on each X the core bench at tt
-fell by 0.61 %, and with 100 fF on each Y by 0.76 %.
-
-Verification
-------------
-
-`signoff run signoff/core.toml` (drc, lvs, pex, the core bench at three corners and the planted fault) gave zero
-DRC errors in the kit's KLayout deck (density and antenna rules are not run on this cell) and an LVS match. It
-took 25 s of wall-clock time and 72 s of CPU time (68.4 s user, 3.4 s system).
-
-The core bench (benches/core.sp) drives the extracted core from the schematic of clavik_bias with en_h at vdd,
-trim legs th0 to th2 on (trim 000) and the balance code at 128. Each input takes 200 nA from a bench source,
-the signal is a small current into ap and its inverse into an, and op and on feed a node 0.6 V below vdd, the
-level of the subtractor's input diodes.
-
-.. list-table::
-   :header-rows: 1
-
-   * - core_cutoff
-     - slow
-     - tt
-     - fast
-   * - extracted (`signoff run signoff/core.toml`)
-     - 76.28 kHz
-     - 91.69 kHz
-     - 111.44 kHz
-   * - schematic (`signoff sim signoff/core.toml core --schematic`)
-     - 76.64 kHz
-     - 92.20 kHz
-     - 112.19 kHz
-
-The row misses 80 kHz at slow. The cause is in the circuit, not in the layout (see the last failure below).
-
-The channel with the extracted core, without mismatch (`signoff sim signoff/clavik.toml BENCH --corner C
---samples 0`):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - slow
-     - tt
-     - fast
-   * - ac.f3db_khz
-     - 80.60
-     - 97.35
-     - 118.33
-   * - noise.input_rms_na
-     -
-     - 0.548 nA
-     -
-   * - thd.thd_db
-     -
-     - -57.05 dB
-     -
-   * - thd.vce_max_v
-     -
-     - 0.985 V
-     -
-   * - loops.phase_margin_deg
-     -
-     - 50.17 deg
-     -
-
-The schematic with wire loads gave 80.8, 97.7 and 119.0 kHz and 0.548 nA before the layout, so the drawn core
-costs 0.2 to 0.6 % of the channel's cutoff and nothing measurable in noise (the core's share is 0.116 nA). Each ac
-run took about 70 s of CPU time, the noise run 121 s and the thd run 208 s.
-
-Traps of the kit
-----------------
-
-- The npn13G2 generator's GDS fails DRC, so the fixed cell of sg13g2_pr.gds is used. Magic finds one
-  unconnected emitter in it and swaps le and we; signoff mends both, and LVS matches.
-- The nmosHV PCell draws each finger's gate on its own. The script joins them with a poly bar above the active
-  area, contacts it to a Metal1 bar and extends ThickGateOx over the bar.
-- cap_cmim is drawn with no guard ring, so Magic extracts a cap_cmim and not a cap_rfcmim.
-
-Design failures
----------------
-
-Two Q2 and Q3 columns of each half off X (`signoff extract`, LVS).
-   The X track that feeds the capacitors ended at the first column of the array, and the array's own X track
-   began at the first column that holds an X unit, so the units in between formed a net of their own. The
-   capacitor feed now runs the whole width of the array.
-
-32 Metal2 and 14 Metal4 areas under 0.144 um\ :sup:`2` (`signoff run signoff/core.toml --only drc`).
-   The via pads of 0.29 by 0.29 um are too small where a via stack stands alone (gate contacts, substrate ties,
-   capacitor and rail feeds). Every pad is now 0.52 by 0.29 um.
-
-93 fF on X, 0.59 % of C (`signoff extract`, extracted).
-   With four units per half 2 um apart, the top plates of the two halves coupled by 32 fF, which counts twice
-   for a differential signal. Gaps of 8 um cut the coupling to 2.9 fF (82 fF in all), and two units of
-   102.6 by 51.3 um per half in place of four squares shortened the top-plate perimeter, which brought X to
-   62 fF.
-
-Collector probes of the core missing in the thd bench (`signoff sim signoff/clavik.toml thd`, extracted).
-   The extracted core is flat (xhalfp.c2 becomes xhalfp_c2), so the .save lines of benches/npn_probes.inc named
-   no vector and the measurement stopped with "no column xdut.xcore.xhalfp.c2". The probes now save both
-   spellings and the measurement takes the one that the run holds. The thd bench at tt then gave -57.05 dB and
-   0.985 V.
-
-Follower loop of the core out of reach of the loop bench (extracted, seen before a run).
-   The loop bench cuts the follower inside clavik_half, which the flat extracted core no longer holds, and
-   Magic renames its devices. The bench now finds the follower's fingers and MP by the nets of their terminals
-   when the core is extracted. At tt the loop bench then gave 67.2, 97.2 and 72.3 deg for the follower of half P
-   at the floor, +20 uA and -20 uA (phase_margin_deg 50.17 deg, set by the splitter), in 796 s of CPU time.
-
-core_cutoff 76.3 kHz at slow against 80 kHz (`signoff run signoff/core.toml`, extracted and schematic).
-   The core's own cutoff is 91.7 kHz at tt on the extracted core and 92.2 kHz on the schematic, 6 % under the
-   channel's 97.4 kHz with the same core. Inside the whole channel at tt (schematic), the core's output over
-   its own input currents falls 3 dB at 91.7 kHz, while the differential input current that the splitter and
-   the detector deliver rises towards high frequency (by 1.0 % at 50 kHz, 3.2 % at 91.7 kHz and 13.5 % at
-   200 kHz over its value at 1 kHz) and lifts the channel's cutoff to 97.9 kHz. The capacitor was centred on the channel,
-   not on the core, and the spread from slow to fast (1.46) leaves no centre that holds both rows while that
-   lift remains. The layout costs 0.5 % of the core's cutoff. Not fixed: the lift of the input path must be
-   removed or its share known before C or I3 is re-centred on the core.
