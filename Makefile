@@ -4,9 +4,9 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 CONFIG := signoff/clavik.toml
 
-.PHONY: all deps ctrl probes gds extracted png channel test signoff plots clean crossings supply-shares
+.PHONY: all deps ctrl pace probes gds extracted png channel test signoff plots clean crossings supply-shares
 
-all: ctrl probes
+all: ctrl pace probes
 
 # python packages the measurements and tests import
 deps:
@@ -25,6 +25,12 @@ build/ctrl/clavik_ctrl.json: rtl/clavik_ctrl.sv
 cells/clavik_ctrl.spice: build/ctrl/clavik_ctrl.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< --top clavik_ctrl --kit $(STDCELL)/spice/sg13g2_stdcell.spice \
 	  --source rtl/clavik_ctrl.sv -o $@
+
+# time points after the rising edge of en, for the transient benches
+pace: benches/pace.inc
+
+benches/pace.inc: scripts/pace.py
+	$(PYTHON) scripts/pace.py -o $@
 
 # collector and emitter probes of every npn13G2, and the input units of the halves as extracted, for the benches
 probes: benches/npn_probes.inc benches/half_probes.inc

@@ -111,7 +111,7 @@ xn74 ts5 vbn vss vss sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xn75 pt th5 ts5 vss sg13_hv_nmos w=0.5u l=1u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; trim leg switch
 xn76 ts6 vbn vss vss sg13_hv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u ; trimmed leg, i3nom/16
 xn77 pt th6 ts6 vss sg13_hv_nmos w=0.5u l=1u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; trim leg switch
-xp32 pt pt vdd vdd sg13_hv_pmos w=20u l=10u ng=20 as=9.6p ad=9.6p ps=59.2u pd=59.2u ; trimmed sum diode, twenty units of it/20
+xp32 pt pt vdd vdd sg13_hv_pmos w=20.1u l=10u ng=20 as=9.648p ad=9.648p ps=59.4u pd=59.4u ; trimmed sum diode, 0.5 % wider than its copies to centre the untrimmed cutoff between the corners
 xw5 pt vss cparasitic c=10f
 
 * trimmed current into nmos lines

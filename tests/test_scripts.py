@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import netlist_spice  # noqa: E402
 import half_probes  # noqa: E402
+import pace  # noqa: E402
 import npn_probes  # noqa: E402
 
 KIT = {"sg13g2_nand2_1": ["Y", "A", "B", "VDD", "VSS"], "sg13g2_buf_1": ["X", "A", "VDD", "VSS"]}
@@ -177,3 +178,13 @@ def test_supply_shares_name_the_block_and_level(tmp_path):
                           text=True, env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode == 1
     assert " = " not in done.stdout
+
+
+def test_pace_gives_a_corner_every_10_ns_for_5_us_after_en():
+    text = " ".join(line.lstrip("+ ") for line in pace.pace_lines())
+    assert text.startswith("vpace pace 0 pwl(0 0 10n 1 20n 0 ") and text.endswith(") td={ten}")
+    words = text[text.index("(") + 1:text.index(")")].split()
+    times = [float(word.rstrip("n")) for word in words[0::2]]
+    assert len(times) == 501 and times[-1] == 5000
+    assert all(later - earlier == 10 for earlier, later in zip(times, times[1:]))
+    assert all(len(line) <= 110 for line in pace.pace_lines())
