@@ -115,6 +115,7 @@ clean:
 
 # datasheet curves from the last sign-off run's tables
 plots:
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) scripts/plot_datasheet.py --ac build/signoff/clavik/spec/ac/tt/ac.dat \
 	  --thd build/signoff/clavik/spec/thd/tt/thd.dat --label "$(LABEL)" -o doc
 

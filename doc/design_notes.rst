@@ -4,203 +4,520 @@ Design notes
 The channel
 -----------
 
-Clavik is built as the plan describes, with six analog blocks in SPICE, the control logic in SystemVerilog and
-a top cell that only wires them. Every figure below is from the schematic with estimated wire loads, with the
-kit's models at the typical corner unless a corner is named.
+Clavik is built as the plan describes, with six analog blocks in SPICE, the control logic in SystemVerilog and a
+top cell that only wires them. clavik_core is drawn (see Layout of clavik_core) and every channel bench
+simulates it extracted, with the other blocks as schematics with estimated wire loads. Figures are at the
+typical corner unless a corner is named, and each says whether it is schematic or extracted.
 
 clavik_bias
    A delta-VBE cell of one and eight unit npn13G2 over 227 kohm of rppd runs at about 0.25 uA per branch. A
    start-up pulls the PMOS gate line low while a sense node is high and costs 3.9 nA once the core runs. Power-down
-   clamps hold every mirror line at its rail with no DC path. Twenty NMOS legs of I3nom/16, seven switched by
-   th0 to th6, make the trimmed current It. The balance DACs split 0.9 It by the eight steering bits and add 0.55 It
-   to each side, once on the sink side (into i3p and i3n with I3) and once on the source side (into i2p and i2n),
-   so I2/I3 does not follow the trim. I_cm/10 comes from nine PTAT copies and a VBE/R loop over 1.1 Mohm of rppd.
+   clamps hold every mirror line at its rail with no DC path. Every group of MOS units that shares gate, source
+   and drain is one device of the group's total width with one finger per unit, so the kit draws one mismatch
+   sample of the group's area. The npn13G2 units, the seven switched trim legs and every bit of the two balance
+   DACs stay separate devices, and the block holds 149 MOS devices. Twenty legs of I3nom/16, seven switched by
+   th0 to th6, make the trimmed current It. The balance DACs split 0.9 It by the eight steering bits and add
+   0.55 It to each side, once on the sink side (into i3p and i3n with I3) and once on the source side (into i2p
+   and i2n), so I2/I3 does not follow the trim. Both steering gates of every bit swing between vss and a quiet
+   rail vq (three NMOS diodes at one 50 nA core copy, about 2 V, held by 0.6 pF), so each half sees the same gate
+   drive at every code and neither sees the supply through a gate. I_cm/10 comes from nine PTAT copies and a
+   VBE/R loop over 1.1 Mohm of rppd.
 
 clavik_shift
    Each line has an lv inverter on vddd and an hv latch with NMOS set and reset inputs and weak cross-coupled
-   PMOS keepers, followed by an hv output inverter. A shared detector senses vddd with an NMOS against a weak
-   PMOS pull-up. Without vddd it blocks every set path and forces every latch low.
+   PMOS keepers 15 um long, followed by an hv output inverter. A shared detector (an NMOS of 0.3/8 um against a
+   300 um PMOS pull-up, both with their gates on vddd) releases the latches at 0.86 V of vddd at tt, 0.91 V at
+   slow and 0.77 V at fast, at least 140 mV above the level at which a set input overcomes its keeper. Without
+   vddd it blocks every set path and forces every latch low.
 
 clavik_split
    Two matched PMOS level shifters lift the pin and vss by about 0.6 V. A 4:1 width ratio between them holds the
    pin near 50 mV. The amplifier drives the NMOS sink directly and the PMOS source through a follower and a
    translinear loop, with about 180 nA of quiescent current in each. NMOS replicas have their drains held at the
    pin's voltage by a second amplifier, and PMOS replicas share the main device's cascode. Cascoded mirrors combine
-   the copies into +i, -i and \|i\|/4.
+   the copies into +i and -i for the halves and into two signed half-scale copies, i/2 into dtp and -i/2 into
+   dtn, for the detector. No fixed current is taken from any copy, so the class-AB quiescent current cancels
+   within each signed copy and the detector has no dead zone.
 
 clavik_env
-   The hold node carries 6 pF of cap_cmim and the gates of the PMOS output units. Two current comparators, one on
-   \|i\|/4 and one on the floor (iref/25), each charge the hold node through a PMOS attack diode, which passes only
-   the excess current. A current of about 0.2 nA releases it. Two outputs of five units each give I_b = 5 \|i\|/4
-   peak, or 200 nA at the floor.
+   The bias is I_b = max(I_hold, k·\|i\|) with k = 1.25. Each comparison node (dtp, dtn) takes the signed copy
+   from the splitter and a sense copy of 0.4 I_hold. A PMOS diode from vdd takes the excess and a PMOS clamp to
+   vss takes the deficit, biased as a translinear class-AB pair at about 17 nA, so the node moves logarithmically
+   with the current in either direction. Copies of the diode at 2.5 times put the excess into both I_b outputs,
+   which gives 1.25·\|i\| whenever it exceeds the hold. The hold node is 6 pF of cap_cmim to vdd with the gates
+   of the output and sense devices. A quarter of each excess less a threshold of about 6 nA, scaled by 1/8 in an
+   NMOS mirror, charges it, and about 0.2 nA releases it (25 uA to 9 uA in 3 ms). The floor comparator takes one
+   output unit against iref/25 through a PMOS attack diode. Each I_b output is one device of five units. en_h
+   low pulls the hold node, the floor node and both comparison nodes to vdd, which turns every output off.
 
 clavik_half and clavik_core
    Each half is the lossy log-domain integrator with Q1 to Q4 made of four separate unit npn13G2 each. Q1 and Q4
    sit on a rail that an eight-unit diode array lifts about 0.6 V above vss, so that the capacitor node X can be
-   sunk by I3 + I2. The capacitor is 15.8 pF of cap_cmim from X to the rail. An NMOS follower from Y supplies the
-   base current of Q3 and Q4, so none is drawn from the I2 or I3 nodes. An NMOS diode as wide as the follower
-   holds Q3's collector one VBE above X, and the Q2 and Q4 cascodes take their gates from Y. A 96 fF capacitor on
-   Y damps the I2 loop.
+   sunk by I3 + I2. The capacitor is 15.8 pF of cap_cmim from X to the rail, drawn as two units of 102.6 by
+   51.3 um. An NMOS follower from Y supplies the base current of Q3 and Q4, so none is drawn from the I2 or I3
+   nodes. An NMOS diode as wide as the follower holds Q3's collector one VBE above X, and the Q2 and Q4 cascodes
+   take their gates from Y. A 96 fF capacitor on Y damps the I2 loop.
 
 clavik_sub
-   Four-unit PMOS diodes take i4p and i4n, and one-unit copies give i4/4. One copy goes straight to its own
-   cascode source and the other reaches the opposite side through an NMOS mirror. I_cm comes from one PMOS
-   reference over 510 kohm of rppd into ten-unit PMOS sources over 51 kohm on each side.
+   A four-unit PMOS diode takes each of i4p and i4n, and one-unit copies give i4/4. One copy goes straight to
+   its own cascode source and the other reaches the opposite side through a cascoded NMOS mirror, whose stacked
+   diode holds the copy's drain at its diode's voltage. I_cm comes from one PMOS reference over 510 kohm of rppd
+   into ten-unit PMOS sources over 51 kohm on each side.
 
 clavik_ctrl
    Decodes the two's-complement trim c into 3 - c thermometer legs, gates every output with en, and holds the
    balance code at 128 until the calibration search exists. Yosys maps it to the kit's standard cells, and
    scripts/netlist_spice.py writes cells/clavik_ctrl.spice from that netlist.
 
-Figures at the typical corner
------------------------------
+The drawn core is simulated with self-heating off in every npn13G2, as the schematic is. The kit's extraction
+gives each unit the model's default (selft=1), with which the thd bench at slow stopped with a time step too
+small in a core unit as the currents started from zero at the rising edge of en. `make extracted` appends
+selft=0 to every npn13G2 of signoff's extracted netlist and signoff/clavik.toml names the result as the
+extracted netlist of clavik_core. Nothing else is changed in it.
 
-The sign-off run of commit d04f486 in a fresh clone gave, at tt on the schematic:
+Figures of the sign-off run
+---------------------------
+
+The sign-off run of commit 14c3012 in a fresh clone (`bash .ci/run`, which runs `signoff run
+signoff/clavik.toml`) gave the figures below. clavik_core is extracted in every run, and the other blocks are
+schematics with estimated wire loads. signoff's own table marks every row as schematic, although the core in
+these runs is the extracted netlist that signoff/clavik.toml names (the half probes name its renumbered
+devices). The spec check took 2677 s.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - Range over the corners
+     - Range over the corners and samples
    * - channel gain_db
-     - 0.151 dB
-     - 0.059 to 0.231 dB
+     - -0.014 dB
+     - -0.083 to 0.056 dB
    * - gain_held_db - gain_floor_db
-     - -0.372 dB
-     - -0.366 to -0.370 dB
+     - -0.178 dB
+     - -0.178 to -0.185 dB
+   * - channel half_min_na
+     - 81.9 nA
+     - 66.5 to 109.3 nA
    * - ac f3db_khz
-     - 97.7 kHz
-     - 80.8 to 119.0 kHz
+     - 97.3 kHz
+     - 80.4 to 119.5 kHz
    * - thd thd_db
-     - -57.6 dB
-     - -56.0 to -59.3 dB
+     - -56.7 dB
+     - -55.3 to -58.2 dB
    * - thd output currents
-     - 2.02 to 21.86 uA
-     - 0.95 to 23.34 uA
+     - 2.18 to 21.88 uA
+     - 1.10 to 23.35 uA
+   * - thd vce_max_v
+     - 0.983 V
+     - 0.875 to 1.042 V
    * - noise input_rms_na
-     - 0.548 nA
-     - 0.520 to 0.591 nA
-   * - noise sub_share_na
-     - 0.304 nA
-     - 0.296 to 0.323 nA
-   * - loops phase_margin_deg
-     - 50.2 deg
-     - 49.4 to 50.8 deg
-   * - trim gain_db at c = -4 and +3
-     - 0.167 and 0.128 dB
+     - 0.562 nA
+     - 0.531 to 0.609 nA
+   * - noise split_share_na, sub_share_na
+     - 0.404, 0.315 nA
+     - 0.359 to 0.455, 0.305 to 0.337 nA
+   * - step error_na, five samples a corner
+     - 2097 to 3105 nA
+     - 2032 to 3134 nA
+   * - step_crest error_na
+     - 1341 nA
      - tt only
+   * - supply output_rms_na, five samples a corner
+     - 9.8 to 36.2 nA
+     - 6.3 to 44.6 nA (0.35 to 1.45 nA at the floor)
    * - idle supply_ua
-     - 32.0 uA
-     - tt only (single bench run after the fix below)
+     - 32.5 uA
+     - tt only
+   * - trim gain_db at c = -4 and +3
+     - 0.003 and -0.039 dB
+     - tt only
+   * - start failures, vce_max_v
+     - stops (see below)
+     - 0 failures, 1.048 V at slow and 0.915 V at fast
+   * - loops phase_margin_deg
+     - 51.7 deg
+     - 50.9 to 52.2 deg
 
-The step bench without mismatch (`signoff sim signoff/clavik.toml step --corner tt --samples 0`, before the
-capacitor change) gave 80 nA before the step and 857 nA after it.
 
-Departures from the plan
-------------------------
+Records outside the sign-off run
+--------------------------------
 
-The first full run put the untrimmed cutoff at 105.0 kHz at tt and 127.9 kHz at fast on the schematic, and
-86.4 kHz at slow once its operating point converged, although the core alone with ideal currents gave
-98.5 kHz. The most likely cause is the currents that clavik_bias delivers into X and Y, where the effective I3
-is the difference of two separately mirrored currents. No run has isolated it. The capacitor of each half was raised from 14.8 to 15.8 pF, which puts the cutoff midway
-between the corner limits (ac bench, schematic, 80.8, 97.7 and 119.0 kHz at slow, tt and fast). The corners leave under 1 % of margin on each side,
-as the design review predicted, and the extracted core will lower the cutoff further, so the trim or a smaller
-spread of I3 over the corners will be needed.
+Step without mismatch
+   `signoff sim signoff/clavik.toml step --corner CORNER --samples 0` on the schematic core, before the drawn
+   core was in the channel:
 
-The idle current is 32.0 uA against the 34.9 uA of the plan, mainly because clavik_bias draws 2.0 uA of its
-4.5 uA budget. The input-referred noise at the floor is 0.54 nA against 0.52 nA planned. The splitter gives
-0.40 nA (0.35 nA planned) and the subtractor 0.30 nA.
+   .. list-table::
+      :header-rows: 1
 
-The input nodes of the halves sit at 1.17 to 1.19 V at tt and fall to about 0.91 V at fast at the floor, below
-the 1.2 V first agreed between the blocks. The whole channel works at fast, but the compliance of the
-splitter's and the detector's outputs at that level was not checked on its own.
+      * - Corner
+        - error_na
+        - error_before_na
+        - error_after_na
+        - half_min_na
+      * - tt
+        - 72.3 nA
+        - 50.5 nA
+        - 72.3 nA
+        - 19.8 nA
+      * - slow
+        - 69.4 nA
+        -
+        -
+        - 9.5 nA
+      * - fast
+        - 86.4 nA
+        -
+        -
+        - 36.4 nA
+
+   The first circuit gave 80 nA before the step and 857 nA after it at tt. Without mismatch, error_before_na is
+   mostly a DC difference of 43 nA between the runs, which is the halves' imbalance at 25 uA with the balance
+   code at mid-scale.
+
+Supply tone, block by block
+   `make supply-shares` applies 10 mV rms at 1 MHz to one block's vdd pin at a time, through a copy of the top
+   cell with one vdd pin for each block that make derives from cells/clavik_top.spice, and then to all of them.
+   It runs at tt without mismatch on the schematic, at the floor and at 20 uA peak at 10 kHz, and prints the
+   output tone in nA rms over 100 to 200 us. Before is the first circuit, after is the circuit with the quiet
+   steering rail, both before the subtractor's cascoded mirrors.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Tone on
+        - Floor, before
+        - Floor, after
+        - 20 uA, before
+        - 20 uA, after
+      * - clavik_bias
+        - 0.14
+        - 0.14
+        - 30.35
+        - 1.71
+      * - clavik_shift
+        - 0.03
+        - 0.01
+        - 4.75
+        - 0.26
+      * - clavik_split
+        - 0.68
+        - 0.68
+        - 0.64
+        - 0.64
+      * - clavik_env
+        - 1.29
+        - 1.29
+        - 0.02
+        - 0.02
+      * - clavik_core
+        - 0.52
+        - 0.52
+        - 0.37
+        - 0.36
+      * - clavik_sub
+        - 0.88
+        - 0.88
+        - 0.34
+        - 0.31
+      * - all blocks
+        - 1.09
+        - 1.31
+        - 25.39
+        - 2.55
+
+   An .ac analysis of clavik_bias at its operating point (1 MHz, per volt on its supply) put the difference
+   between the halves' sensitivities of I2/I3 at 0.231 before and 0.017 after. About 0.28 per volt remains
+   common to I2 in both halves, from the PMOS diode nodes dp and dn, and reaches the output only through the
+   halves' mismatch. It is not cascoded yet.
+
+Gain at full scale against the floor
+   The channel bench gave gain_held_db - gain_floor_db = -0.37 dB at tt against the 0.3 dB that the design
+   review asks. With ideal bias and signal currents into the halves (a bench of clavik_bias, clavik_core and
+   clavik_sub at tt, schematic), 0.25 dB of it came from the subtractor and 0.11 dB from the core. In the
+   subtractor the NMOS cross mirror ran in weak inversion at the floor with its copy's drain 1.5 V above its
+   diode's, which made the copy about 7 % larger. A longer mirror (16/16 um) brought the subtractor's share to
+   0.09 dB but put a pole near 100 kHz, and longer PMOS copies brought it only to 0.20 dB. A stacked-diode
+   cascode on the NMOS mirror brought it to 0.06 dB, and the channel bench at tt (extracted core) then gave
+   -0.19 dB. The core's share is the Early effect of Q4 against Q1: Q1's collector-emitter voltage rises by
+   0.13 V from the floor to 25 uA while Q4's stays at 0.55 V. It is left in the drawn core.
+
+Cutoff of the core alone
+   Before the trimmed sum diode was widened, the core bench (`signoff run signoff/core.toml`, extracted) gave
+   the core's own cutoff, with ideal input currents, at 76.3, 91.7 and 111.4 kHz at slow, tt and fast, 6 %
+   under the channel's 97.7 kHz at tt with the same core. With the diode widened by 0.5 % the sign-off run of commit 14c3012 gives 75.98 kHz at slow and 110.9 kHz at fast. In the whole channel at tt the differential current that
+   the splitter and the detector deliver into the halves rises towards high frequency, by 1.0 % at 50 kHz,
+   3.2 % at 91.7 kHz and 13.5 % at 200 kHz over its value at 1 kHz, which lifts the channel's cutoff. The
+   capacitor was centred on the channel. With a spread of 1.46 from slow to fast, no centre holds both the
+   cutoff and the core_cutoff rows while that lift remains, so core_cutoff misses at slow.
+   Three attempts to close both rows follow, with the channel from `signoff sim signoff/clavik.toml ac` and the
+   core from `signoff run signoff/core.toml`, both with the extracted core. The lift is made in the splitter's
+   output pair. The input node's closed-loop impedance is inductive (about 29 + j21 kohm at 100 kHz), because
+   the Miller loop's second pole sits at the input node, at the output pair's gm over the input capacitance, and
+   at the floor the pair idles at about 0.2 uA. The output mirrors track their inputs within 0.2 % up to
+   200 kHz, and the detector adds about 1.2 % at 100 kHz.
+
+   1. Four times the class-AB idle current of the output pair cut the lift at 100 kHz to 1.4, 1.8 and 1.1 % at
+      tt, slow and fast, but the noise rose to 1.126 nA at tt, the regulator loop fell to 37.7 degrees at
+      -20 uA and the idle current rose to 35.6 uA.
+   2. Two and four times the main amplifier's tail raised the peak to 1.70 and 2.03, 1.5 and 2 times the Miller
+      capacitor raised the lift at 100 kHz to 5.3 and 6.5 %, and 300 or 600 kohm in series with it left 3.7 and
+      3.5 %.
+   3. With the idle current at four times, the core was centred by narrowing the trimmed sum diode, which scales
+      I2 and I3 together. At 18.6 um the core gave 80.66, 97.42 and 119.09 kHz but the channel 121.85 kHz at
+      fast. At 19.1 um the channel gave 80.63, 97.30 and 118.85 kHz and the core 79.05 kHz at slow. The channel
+      sat 2.1 to 2.3 % above the core at every corner, about half of it the lift that remained. The other half
+      was not found: inside the channel at slow the core's own output has its cutoff at 82.8 kHz, against
+      80.7 kHz on its bench.
+
+   None was kept, so the splitter and the diode are as before and core_cutoff stands at 76.28 kHz at slow. A fix
+   within the noise row needs the input node's pole raised without more idle current in the copies that feed
+   the halves, for example a separate input pair with its own small copies.
+
+Crossings
+   `make crossings` runs the ac, noise, idle and thd benches at four crossings of the specification's ranges
+   that the sign-off corners leave out, through benches/crossings.toml: slow and cold at 3.6 V (ss, wcs, -20 C),
+   fast and hot at 3.0 V (ff, bcs, 105 C), wcs passives and HBTs with ff MOS at 105 C and 3.3 V, and bcs
+   passives and HBTs with ss MOS at -20 C and 3.3 V. The core is extracted in every run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - slow, cold, 3.6 V
+        - fast, hot, 3.0 V
+        - wcs, ff, 105 C
+        - bcs, ss, -20 C
+      * - ac.f3db_khz
+        - 81.1
+        - 119.4
+        - 78.1
+        - 123.1
+      * - noise.input_rms_na
+        - 0.545
+        - 0.597
+        - 0.593
+        - 0.544
+      * - idle.supply_ua
+        - 28.8
+        - 37.8
+        - 31.5
+        - 34.5
+      * - thd.thd_db
+        - -55.5
+        - -57.9
+        - -55.9
+        - -57.8
+      * - thd.vce_max_v
+        - 1.065 V
+        - 0.840 V
+        - 0.859 V
+        - 1.056 V
+
+   As the architecture foresaw, the untrimmed cutoff misses at the two crossings of passives against
+   temperature (78.1 and 123.1 kHz), where R·C spans more than the window. The trim's range of 0.81 to 1.25
+   covers both. At 3.6 V and -20 C the idle and thd benches first stopped with a time step too small at
+   11.4 us, as en rose, in Q10 of the I_cm reference. With the extracted core at selft=0 they run, and their
+   figures above come from those runs.
 
 Design failures
 ---------------
 
 Each entry gives what failed, its cause and the fix.
 
-Q3 collector-emitter voltage of 1.5 V.
+Q3 collector-emitter voltage of 1.5 V (schematic).
    With Q3's collector tied to Y, the collector sat a VBE plus a gate-source voltage above X. An NMOS diode as
    wide as the follower now feeds the collector from Y, which leaves Q3 at about one VBE.
 
-Overshoot of 20 % in the I2 loop of each half.
+Overshoot of 20 % in the I2 loop of each half (schematic).
    The loop through Y, the follower and Q3 had too little capacitance at Y. A 96 fF cap_cmim from Y to vss removes
    the overshoot at tt, slow and fast.
 
-Envelope overshoot to 78 uA.
+Envelope overshoot to 78 uA (schematic).
    A plain follower that charged the hold node from the comparator overshot at a step. The comparators now charge
    it through PMOS attack diodes that pass only the excess current.
 
-Replica copies off by up to 5 % in the splitter.
+Replica copies off by up to 5 % in the splitter (schematic).
    Devices of equal size with different finger widths do not match. Matched devices now use the same finger width.
 
-Run-away of I_b with cascoded detector outputs.
-   The cascode bias was kicked by the swing on sa. The cascodes were taken out, which leaves a ripple of 24.4 to
-   26.0 uA on I_b at full scale.
+Run-away of I_b with cascoded detector outputs (schematic).
+   The cascode bias was kicked by the swing on the detector's input node. The cascodes were taken out.
 
-Operating point with en low does not converge.
+Operating point with en low does not converge (schematic).
    With every block powered down, the whole channel's operating point failed (NaN at the start of gmin stepping,
    then a time step too small in the PTAT core's Q1). Each block alone converges. The transient benches therefore
    start from zero supplies, ramp them within 2 us and raise en at 10 us, which is also the order in use. The ac,
    noise and loop benches take their operating point with en high, which converges.
 
-Time step too small when the bias starts.
-   With reltol 1e-3 and a 200 ns time-step ceiling, the run stops at the rising edge of en_h with a time step
+Time step too small when the bias starts (schematic).
+   With reltol 1e-3 and a 200 ns time-step ceiling, the run stopped at the rising edge of en_h with a time step
    too small in the PTAT core. A first time step of 10 ns (tran 10n) passes it. With trtol 1 the benches run about
    five times faster than with reltol 1e-4 and a 20 ns ceiling, and gave the same THD (-57.50 against
-   -57.49 dB) and gain (within 1e-4 dB) over one cycle at tt. In the start bench the run still stops as vddd
-   crosses about 0.64 V, where the shifters and the bias switch together, unless the default trtol and a 100 ns
-   ceiling are used there. With rshunt=1e12 added, the start bench stops in some ramp cases as well, so it
-   prints no figure yet, and the cause has not been found.
+   -57.49 dB) and gain (within 1e-4 dB) over one cycle at tt.
 
-Idle bench stopped at the rising edge of en.
-   In the sign-off run above, the idle bench with a 1 us time-step ceiling stopped with a time step too small
-   at 11.4 us, as en_h rose. Its ceiling is now 200 ns, like the other transient benches, and it gives 32.0 uA.
+Idle bench stopped at the rising edge of en (schematic).
+   The idle bench with a 1 us time-step ceiling stopped with a time step too small at 11.4 us, as en_h rose. Its
+   ceiling is now 200 ns, like the other transient benches.
 
-Noise bench counted the ADC's own noise.
+Noise bench counted the ADC's own noise (schematic).
    The first noise run gave 0.84 nA, of which 0.64 nA was the thermal noise of the two 10 kohm loads. The loads
-   stand for the ADC's input impedance, so they are noiseless in the noise bench (noisy=0), and the channel gives
-   0.54 nA.
+   stand for the ADC's input impedance, so they are noiseless in the noise bench (noisy=0).
 
-Loop-gain bench read a loop gain of -1.
-   The first loop-gain runs gave exactly -1 at every frequency. The bench fixture's AC input source was still
-   driving the channel while the probes injected. The fixture's AC amplitude is now a parameter that the loop
-   bench sets to zero, and the break points moved to low-impedance nodes.
+Loop-gain bench read a loop gain of -1 (schematic).
+   The bench fixture's AC input source was still driving the channel while the probes injected. The fixture's AC
+   amplitude is now a parameter that the loop bench sets to zero, and the break points moved to low-impedance
+   nodes.
 
-Gain at the floor 0.37 dB above the gain with the envelope held.
-   The channel bench gives 0.336 dB at the floor (0.12 uA peak) and -0.036 dB with iref at 125 uA, a difference of
-   -0.37 dB against the 0.3 dB that the design review asks. The core alone with ideal sources gave 0.004 dB, so
-   the difference comes from the splitter's small-signal gain in its class-AB crossover or from the subtractor's
-   copies at 50 nA. It is not fixed yet.
+Detector still biased with en low (schematic).
+   The reference current into iref kept clavik_env's floor path alive with en low. clavik_env now takes en_h,
+   which pulls the hold node and the comparator nodes to vdd and so turns every output off.
 
-Step error after the step, without mismatch.
-   The step bench at tt without mismatch gives 80 nA before the step and 857 nA in the first 5 us after it, then
-   under 1 nA. The detector takes about 4.6 us to follow a step at a zero crossing, and half N is starved until
-   it does. A direct k\|i\| path into I_b is listed in signoff/pending.
-
-Supply tone at full scale.
-   At tt without mismatch the 1 MHz tone gives 1.2 nA at the floor and 25.2 nA with 20 uA at 10 kHz. The cause is
-   not located yet.
-
-Detector still biased with en low.
-   The reference current into iref kept clavik_env's floor path alive with en low, so the detector still sourced
-   I_b into the halves. clavik_env now takes en_h, which pulls the hold node and both comparator nodes to vdd
-   and so turns every output off.
-
-Operating point at the slow corner.
+Operating point at the slow corner (schematic).
    At -20 C the operating point of the whole channel with en high did not converge, so the ac, noise and loop
-   benches gave no figure at slow. The sign-off options now add rshunt=1e12, a 1 Tohm conductance from every
-   node to ground, which takes at most a few picoamperes at any node, and the slow corner converges (86.8 kHz
-   before the capacitor change).
+   benches gave no figure at slow. The sign-off options add rshunt=1e12, a 1 Tohm conductance from every
+   node to ground, which takes at most a few picoamperes at any node.
+
+Bias below the input at every trough and after a step (schematic).
+   The detector took a fixed share from its rectified copy, so it did not move I_b above the floor for inputs
+   under about 0.3 uA, and after a step at a zero crossing half N was starved for about 4 us while the hold
+   slewed. The step bench at tt without mismatch gave 80 nA before the step and 857 nA after it. The fixed share
+   is gone, and the excess stage adds k·\|i\| - I_hold to I_b whenever it is positive. The same run now gives
+   50.5 and 72.3 nA, with at least 19.8 nA in either half.
+
+Detector ports named like an internal node of the splitter (schematic).
+   The first netlist of the excess stage named the detector ports dp and dn. The splitter already had a node dp
+   (the drain of xmp), so the new port shorted it to the detector, and the operating point at tt put 133 uA
+   through the class-AB pair. The ports are now dtp and dtn.
+
+Excess engaged about 0.5 us late from rest (schematic).
+   With 240u sense devices, 600u outputs and about 5 nA of class-AB bias, the comparison node carried about
+   0.2 pF and rested at a fraction of a nanoampere, so half N was starved for about 0.5 us after the step. The
+   step bench at tt without mismatch gave error_after_na = 102.3 nA and half_min_na = -9.3 nA. The class-AB
+   bias was raised to about 17 nA, the sense and output devices were halved, the excess diode and its copies
+   were shortened to 0.5 um, and the devices on the node were given the junction areas of a shared inner
+   diffusion. The same run then gave 69.8 nA and +28.9 nA.
+
+Attack pumped by the class-AB bias (schematic, clavik_env alone).
+   With the excess diode's copy feeding the hold directly, the bias current that the diode carries at rest pulled
+   the hold down continuously, and clavik_env alone with ideal drive held I_b at 8.9 uA with no input. The
+   attack now subtracts a threshold of about 6 nA, above the diode's rest share.
+
+Attack loop at 24 degrees (schematic).
+   The attack mirror's diode ran at the release current, about 0.2 nA at 20 uA, so its pole lay below the attack
+   loop's crossing, and the loop bench gave 23.8 and 24.0 degrees at +20 and -20 uA. The mirror is now 1/8, which
+   puts eight times the release current in the diode and lowers the loop gain by eight. The margin is now 73.7
+   and 73.8 degrees, and the hold still reaches 25 uA within about 25 us of a full-scale step.
+
+Crest step stopped at its edge (bench).
+   The crest step bench stopped in both runs with a time step too small in Q1 of the PTAT core at 274.85 us, as
+   the simulator reached the 10 ns edge of the step at 275 us. The edge was a ramp inside a B source of the
+   bench fixture, which gives the simulator no breakpoint. It now comes from a PWL source, and the bench runs to
+   its end. The step bench at tt without mismatch gave 72.3 nA with the new fixture against 75.4 nA before it.
+
+Supply tone grew with the signal (schematic).
+   At mid code the N steering switches took their gates from inverters on vdd in clavik_bias and the P switches
+   from the shifter, so seven N switches and one P switch carried the supply on their gates, and bits 0 to 3
+   reached the halves through one more PMOS mirror than the rest. The tone on clavik_bias's supply alone gave
+   30.35 nA at 20 uA peak. The quiet rail and a fine line copied directly from the trimmed sum make the two
+   halves' paths the same, and the same run gives 1.71 nA.
+
+Start bench stopped as vddd crossed 0.64 V (schematic).
+   The vddd detector released the latches at 0.643 V (tt), below the 0.674 V at which the set NMOS of a high
+   input overcomes its keeper. Every latch with a high input then crept with vddd, and en_h, th and bh rose
+   through the bias's switching levels together while the bias started. The detector now releases at 0.86, 0.91
+   and 0.77 V, at least 140 mV above the latch set points, and in a deck of clavik_shift alone on a 100 us vddd
+   ramp en_h flips within 1 mV of vddd of the detector's release at every corner.
+
+Floating midpoint in the detector pull-up (schematic).
+   The pull-up was two 150 um PMOS in series. During a 1 us vdd ramp with vddd at 0 V their midpoint reached
+   -16 V in a deck of clavik_shift alone, because nothing but the two long channels' charge set it. One 300 um
+   device replaces them.
+
+Stall at the detector's own switching point (schematic).
+   The detector had a regenerative keeper with a time constant of a few hundred nanoseconds. With en held low, a
+   45 us deck of the whole channel that ramps vddd at the rate of the 100 us case stopped with a time step too
+   small as the detector switched. Without the keeper the same deck passes.
+
+Start bench still stopped after the shifter was mended (schematic).
+   With the three faults above removed, the start bench still stopped in three to five of its eight cases at
+   every corner, at the shifters' release during a slow vddd ramp and at rising edges of en_h, nearly always
+   in Q1 or Q2 of the PTAT core. A 45 us deck of the whole channel reproduced it in 30 s. Filtering en_h,
+   clamping the PTAT core's collector nodes, wire loads on the control lines, a PMOS hold in the latches and a
+   Schmitt detector each moved the stop without removing it. The start bench alone kept a time-step control of
+   its own (trtol 7) that an earlier shifter had needed. With the sign-off's own options (trtol 1), as in every
+   other bench, the same deck runs through. The start bench then ran every case to its end at slow and fast (failures 0, vce_max_v 1.049 and
+   0.915 V, `signoff sim signoff/clavik.toml start --corner CORNER`, extracted core), and at tt every case but the
+   1 ms ramp with vdd first, which stopped at 655 us in Q1 of the PTAT core, with vddd at 0.67 V and vdd at
+   2.1 V. A ceiling of 200 ns stopped that case at 652.6 us. A ceiling of 500 ns ran it through but stopped the
+   1 ms ramp with vddd first at 486 us, in a unit of the core, so the ceiling stays at 100 ns and the cause of
+   the last stall is still open. The runs took 17.1, 19.4 and 18.3 minutes at tt, slow and fast.
+
+Q2 and Q3 columns of each half off X (layout, LVS).
+   The X track that feeds the capacitors ended at the first column of the array, and the array's own X track
+   began at the first column that holds an X unit, so the units in between formed a net of their own. The
+   capacitor feed now runs the whole width of the array.
+
+Metal2 and Metal4 areas under 0.144 um\ :sup:`2` (layout, DRC).
+   The via pads of 0.29 by 0.29 um were too small where a via stack stands alone (gate contacts, substrate ties,
+   capacitor and rail feeds), with 32 Metal2 and 14 Metal4 errors. Every pad is now 0.52 by 0.29 um.
+
+93 fF on X, 0.59 % of C (extracted).
+   With four units per half 2 um apart, the top plates of the two halves coupled by 32 fF, which counts twice
+   for a differential signal. Gaps of 8 um cut the coupling to 2.9 fF, and two units of 102.6 by 51.3 um per
+   half in place of four squares shortened the top-plate perimeter, which brought X to 62 fF.
+
+Collector probes of the core missing in the thd bench (extracted).
+   The extracted core is flat (xhalfp.c2 becomes xhalfp_c2), so the probes named no vector. They now save both
+   spellings and the measurement takes the one that the run holds.
+
+Half input probes missing with the drawn core (extracted).
+   The probes of the Q1 units named the schematic's devices (xhalfp.xq11), which the extracted core renumbers,
+   so the channel bench stopped with "no such vector". `make probes` now finds the Q1 units of each half in
+   signoff's extraction by their nets (collector and base on ap or an) and writes their names, which the
+   measurement reads back from the probe file.
+
+Follower loop of the core out of reach of the loop bench (extracted).
+   The loop bench cut the follower inside clavik_half, which the flat extracted core no longer holds. The bench
+   now finds the follower's fingers and MP by the nets of their terminals when the core is extracted.
+
+Time step too small in a core unit at slow (extracted).
+   signoff's extraction gives every npn13G2 the kit's default selft=1, so with the drawn core the thd bench at
+   slow stopped at 12.2 us, as en rose, in a unit of the core. The extracted netlist that the channel simulates
+   now has selft=0 in every npn13G2, as the schematic has, and the same run gives -55.26 dB and 1.042 V.
+
+Time step too small as the bias starts, with the whole channel (extracted core).
+   In a first sign-off run of the merged channel the channel bench at slow stopped at 12.2 us in a unit of the
+   core, and two of the five step samples at tt and three at slow stopped at 11.3 to 12.6 us in Q1 of the PTAT
+   core, each 1.2 to 2.6 us after en rose, while the bias started from zero current. The cause in the circuit
+   is not found. The bench fixture now includes a PWL source whose corners give the simulator a time point every
+   10 ns for 5 us after the rising edge of en (benches/pace.inc), which works as a local ceiling on the time
+   step there, and the channel bench at slow then ran to its end (-0.083 dB).
+
+Untrimmed cutoff of 120.08 kHz at fast (extracted core).
+   The same run gave 80.73, 97.74 and 120.08 kHz at slow, tt and fast, after the bias's unit groups were merged.
+   The trimmed sum diode is now 0.5 % wider than its copies, which lowers I3 and I2 together, and the ac bench
+   gives 80.38 and 119.45 kHz at slow and fast. The margins are under 0.5 % at both ends.
+
+Open points
+-----------
+
+- The excess stage follows a step from rest within about 0.3 us, not 30 ns, so for a few hundred nanoseconds
+  after a step the least share of a half's input in I_b falls to 0.024 to 0.071 over the corners, against
+  (k - 1)/k = 0.2. At the crossing the comparison node (about 68 fF) is biased only by the class-AB current,
+  which gives a time constant near 100 ns. A faster stage needs gain ahead of the excess diode, as in the
+  splitter's input. The crest step (row envelope_step_crest) misses for this reason: at tt half N is starved
+  for about 0.1 us and the output differs from the held run by up to 1346 nA between 0.2 and 0.5 us after the
+  edge.
+- The balance calibration is not built, so the step and supply rows with mismatch carry the halves' raw
+  mismatch.
+- With en low the supply current falls slowly: 50 us after en falls the start bench still reads 2.7 uA at tt
+  and 18.2 uA at slow, against 0.39 uA at fast. The cause is not found yet.
 
 CPU time of the benches
 -----------------------
 
-Each bench was run alone at tt with `signoff sim signoff/clavik.toml BENCH --corner tt` on one core, with the
-options of the sign-off configuration. The times are wall-clock times of that command on an otherwise loaded
-machine, which include the operating point and every run of the deck.
+Each figure is the time from the start of a run's deck to its last output in the sign-off run of commit
+14c3012, on 8 cores shared by every run, so it is an upper bound on that run's CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -210,38 +527,39 @@ machine, which include the operating point and every run of the deck.
      - Time at tt
    * - channel
      - three transients of 500 us
-     - 5 min 40 s
+     - 6.9 min
    * - ac
      - operating point and .ac
-     - 1 min 27 s
+     - 1.0 min
    * - thd
      - one transient of 800 us
-     - 3 min 0 s
+     - 3.2 min
    * - step (one sample)
      - two transients of 425 us
-     - 4 min 50 s
+     - 4.3 to 4.7 min
    * - step_crest
      - two transients of 450 us
-     - 4 min 44 s
+     - 3.7 min
    * - noise
      - operating point and .noise
-     - 2 min 4 s
+     - 1.4 min
    * - supply (one sample)
      - two transients of 200 us with a 50 ns ceiling
-     - 5 min 47 s
+     - 5.0 to 5.3 min
    * - idle
      - one transient of 400 us
-     - 1 min 5 s
+     - 1.9 min
    * - trim
      - two transients of 500 us
-     - 4 min 2 s
+     - 3.7 min
    * - loops
-     - 24 operating points and .ac sweeps
-     - 15 min 35 s
+     - 48 operating points and .ac sweeps
+     - 18.2 min
    * - start
      - eight transients, 5.0 ms in all, with a 100 ns ceiling
-     - stops with a time step too small; up to 25 min at a corner before it stops
+     - 21.3 min (one case stops)
 
-A whole sign-off run holds about 75 deck runs, and the sampled step and supply rows alone take about 160 CPU
-minutes, so CI takes about an hour (the spec check alone took 2655 s in the run above) on 8 cores, more than the 30 minutes aimed at. The time per step of the
-whole channel is about 35 ms, against the 8 ms that the plan assumed.
+The whole run of `.ci/run` took 51 min 14 s of wall-clock time and 308 CPU minutes on 8 cores, against the 30 minutes aimed at. Alone at tt on one core, before the MOS groups were merged, the
+channel bench took 4 min 44 s and after it 3 min 22 s, the ac bench 48.9 and 32.0 s, and the idle bench
+1 min 28 s and 49.7 s.
+

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who took no part in it and were given only the
 specification and the plan. They worked concrete cases by hand and reported only faults that they could show.
-A second review of the plan added the cases C1 to C4. The table gives each failing case, its severity, the fix
-and the test or run that covers it. "Run" states whether that test has been run on the current circuit.
+A second review of the plan added the cases C1 to C4. The first whole channel was then read as netlists and run
+at tt, which gave the findings 9 to 14, and the plan revised after them was reviewed once more, which gave the
+findings 15 to 19. The table gives each failing case, its severity, the fix and the test or run that covers it.
+"Run" states whether that test has been run on the current circuit, and in which run.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +24,7 @@ and the test or run that covers it. "Run" states whether that test has been run 
      - Serious
      - The subtractor delivers I_cm +- (i4p - i4n)/4, so the transfer is unity.
      - channel bench at tt (gain_db), thd bench printing the least and greatest current of each output
-     - Run at tt, slow and fast: gain 0.07 to 0.23 dB, outputs 0.94 to 23.3 uA at full scale.
+     - Run in the sign-off run of commit 14c3012 (extracted core): gain -0.083 to 0.056 dB over the corners, outputs 1.10 to 23.35 uA at full scale.
    * - 2
      - A common-mode current formed internally and copied out with a ratio of about 11 multiplies its noise
        by 121 in power (1.07 to 1.4 nA at the floor), while a 1:1 copy takes the idle current to about 54 uA.
@@ -30,14 +32,14 @@ and the test or run that covers it. "Run" states whether that test has been run 
      - Folded-cascode subtractor fed from one shared, degenerated reference, so its noise is common mode,
        with the i4 copies summed at the cascode sources.
      - noise bench (input_rms_na and the subtractor share sub_share_na), idle bench
-     - Run at tt, slow and fast: 0.54 nA at tt with a subtractor share of 0.30 nA; idle 32.0 uA at tt.
+     - Run in the sign-off run of commit 14c3012: 0.531 to 0.609 nA, subtractor share 0.305 to 0.337 nA; idle 32.5 uA at tt.
    * - 3
      - I_cm taken from the PTAT current falls to 8.5 uA at slow, so each trough asks for -1.5 uA and clips
        (third harmonic -31 dB), and rises to 15.2 uA at fast.
      - Serious
      - I_cm from a temperature-stable sum of PTAT and VBE over rppd, 12.1 uA at typical.
      - thd bench at slow and fast, printing the least and greatest output currents
-     - Run: at slow the least output current is 0.94 uA, at fast the greatest is 23.3 uA; THD -55.9 and -59.3 dB.
+     - Run in the sign-off run of commit 14c3012: least output current 1.10 uA at slow, greatest 23.35 uA at fast; THD -55.3 and -58.2 dB.
    * - 4
      - The output transistor's base current (28 to 75 nA at 25 uA) drawn from a node carrying only I3 makes
        the gain at a 25 uA envelope 0.78 to 0.88 of the gain at the floor, so I_b no longer cancels (step
@@ -47,7 +49,8 @@ and the test or run that covers it. "Run" states whether that test has been run 
        from the I2 or I3 nodes.
      - channel bench repeated with the envelope held (iref at 125 uA), printing gain_held_db beside
        gain_floor_db; step bench with mismatch off and on
-     - Run: gain_held_db - gain_floor_db is -0.37 dB at every corner, against 0.3 dB; open.
+     - Run: gain_held_db - gain_floor_db was -0.37 dB. The subtractor's cross mirror, cascoded, took it to
+       -0.19 dB at tt (channel bench, extracted core); -0.178 to -0.185 dB over the corners in the sign-off run of commit 14c3012. The step row with mismatch waits for the calibration (row 5).
    * - 5
      - The kit gives each npn13G2 a 10 % area spread, so the halves differ by about 28 % in DC gain and leak
        delta * I_b / 2; a continuous balance loop settles differently in the dynamic and the held run.
@@ -56,7 +59,7 @@ and the test or run that covers it. "Run" states whether that test has been run 
        at least four unit HBTs per loop position.
      - step bench with five samples at each corner (error before and after the step printed apart); the
        per-seed balanced-gain block bench and the 100-seed make target are not written yet
-     - Run: 276 to 2130 nA over the samples with the balance at mid-scale; open until the calibration exists.
+     - Run in the sign-off run of commit 14c3012: 2032 to 3134 nA over the samples with the balance at mid-scale; open until the calibration exists.
    * - 6
      - A balance state left over from power-down leaks about 7 uA at full scale until it settles, and no
        bench looked after an enable edge.
@@ -71,16 +74,90 @@ and the test or run that covers it. "Run" states whether that test has been run 
      - Major
      - Untrimmed cutoff centred at 97.4 kHz on the extracted core; trim reversed to (16 - c)/16, spanning
        0.81 to 1.25.
-     - ac bench at every corner (schematic now, extracted core later), crossings outside CI, the model's
-       trim_error_pct
-     - ac bench run on the schematic: 105.0 kHz at tt and 127.9 kHz at fast; the extracted core and the crossings are not run.
+     - ac bench at every corner on the extracted core, the core bench (core_cutoff), the crossings outside CI,
+       the model's trim_error_pct
+     - Run in the sign-off run of commit 14c3012: 80.4, 97.3 and 119.5 kHz at slow, tt and fast on the extracted core, under 0.5 % of margin at each end. core_cutoff gives 76.3 kHz at slow and is listed. Crossings run outside CI: 78.1 and 123.1 kHz at the two crossings of passives against temperature, as foreseen; the trim covers both.
    * - 8
      - With vdd up and vddd at 0 V, a cross-coupled shifter comes up at random, so en_h and the trim legs may
        be high with en low.
      - Major
      - Every shifter holds its output low without a valid vddd.
      - start bench case with vddd absent for 1 ms, printing en_h_absent_max_v and vdd_absent_ua
-     - Run in the start bench at every corner.
+     - Run in the start bench: en_h stays below 1 uV with vddd absent, and vdd draws under 1 uA, at every corner (start bench).
+   * - 9
+     - The bias fell below the input: at 200 nA peak half P's input node fell 0.53 V below the rail at every
+       trough, and after a step at a zero crossing half N's fell 0.64 V below it for about 4 us while the hold
+       slewed (step error 80 nA before and 857 nA after, without mismatch).
+     - Serious
+     - I_b = max(I_hold, k·\|i\|) through an excess stage beside a detector with no dead zone.
+     - half_min_na of the channel, thd and step benches at every corner; the step bench without mismatch;
+       thd.vce_max_v at slow
+     - Run in the sign-off run of commit 14c3012: half_min_na 66 to 109 nA in the channel bench, about 5.1 to 5.4 uA at full scale in the thd bench, 9.5 to 81 nA over the step samples; thd.vce_max_v 1.042 V at slow. Without mismatch the step bench gave 72.3 nA at tt.
+   * - 10
+     - The 1 MHz supply tone grew with the signal (25.2 nA at 20 uA peak at tt without mismatch), from the
+       steering switches of clavik_bias, whose gates carried vdd for one half and not the other.
+     - Serious
+     - The same branch structure and switch gate drive for both halves at every code, from a quiet rail.
+     - supply bench at every corner with mismatch; make supply-shares
+     - Run: make supply-shares gave 2.55 nA at 20 uA peak at tt without mismatch (25.4 nA before). The supply bench with mismatch still gives 6.3 to 44.6 nA in the sign-off run of commit 14c3012, from the part common to both halves' I2 acting through their raw mismatch; listed.
+   * - 11
+     - A comparator on i4p - i4n would leave the subtractor's copies, each carrying I_b/4, outside the balance.
+     - Serious
+     - The comparator senses the imbalance after every copy that carries I_b.
+     - the balance bench's residual output offset per seed; the step row with five samples at every corner
+     - Not built yet (clavik_comp and the calibration are listed).
+   * - 12
+     - The halves' time constants are set by the difference of separately mirrored sub-microampere currents,
+       and a 5 % difference leaks about 230 nA a few microseconds after a 25 uA step of I_hold.
+     - Major
+     - Mirrors of I2 and I3 sized so that the net current at X matches within about 2 % (1 sigma).
+     - the balance bench's time constant per seed; error_after_na of the step bench
+     - Not built yet; listed (time_constant_match, balance_seeds).
+   * - 13
+     - The start bench stopped with a time step too small in the PTAT core as vddd crossed about 0.64 V, so
+       startup and collector_startup had no figure.
+     - Serious
+     - The shifters' vddd detector releases the latches above every latch's set point; the floating midpoint
+       of its pull-up and its slow keeper are gone.
+     - start bench printing failures and vce_max_v at every corner
+     - Run in the sign-off run of commit 14c3012: slow and fast run every case (no failure), tt stops in the 1 ms ramp with vdd first; listed.
+   * - 14
+     - 35 ms a time step of the whole channel, an hour a sign-off run, from 439 PSP devices in clavik_bias.
+     - Major
+     - One device per group of MOS units in the schematic (149 devices in clavik_bias, 19 in clavik_sub).
+     - CPU time of every bench in the design notes; CI's own time
+     - Run: the sign-off run of commit 14c3012 took 51 min 14 s on 8 cores (308 CPU minutes) against 30 aimed at; listed (ci_time).
+   * - 15
+     - A summed direct term I_hold + \|i\| would leave the step row blind to the mismatch of the two \|i\|
+       copies, about 199 nA at 2 % and 298 nA at 3 %.
+     - Serious
+     - The maximum, taken by an excess stage that is zero in steady state.
+     - step bench with five samples at every corner
+     - Run in the sign-off run of commit 14c3012: 2032 to 3134 nA with the balance at mid-scale; the excess stage's own mismatch cannot be told apart until the calibration exists.
+   * - 16
+     - With the input present at the en edge, each decision of the search depends on the input's phase.
+     - Major
+     - ±i parked and I_b forced to 25 uA during the search.
+     - start-bench case with a full-scale input at the en edge, its code against the code with no input
+     - Not built yet; listed (start_step, calibration_search).
+   * - 17
+     - Calibration in every transient would break the CI budget.
+     - Major
+     - 8 bits of about 10 us, the search through d_cosim, one calibrated step run timed first.
+     - CPU time of every bench and CI's own time
+     - Not built yet; the timing waits for the calibration.
+   * - 18
+     - The end of calibration steps I_hold in both halves and leaks through their time-constant difference.
+     - Major
+     - The halves' I_hold feed switched to clavik_bias during the search and handed back over at least 30 us.
+     - step bench's error_before_na; idle bench after calibration
+     - Not built yet; listed (calibration_search).
+   * - 19
+     - A comparator nulling the output at 25 uA would calibrate the I_cm mismatch into the halves' gain.
+     - Minor
+     - Decide on the change of the output between I_hold = 5 and 25 uA, auto-zeroed at 5 uA.
+     - the balance bench's residual offset per seed; error_before_na over the samples
+     - Not built yet; listed (clavik_comp).
    * - C1
      - Calibration can run before vdd is valid, and the wrong code is then held.
      - Serious
@@ -98,9 +175,10 @@ and the test or run that covers it. "Run" states whether that test has been run 
      - A step at a zero crossing hides the detector's attack delay; at the crest each nanosecond of lag costs
        about 6 nA of output error.
      - Serious
-     - A direct k\|i\| path into I_b in parallel with the peak hold, with a lag below 30 ns; not built yet.
+     - An excess stage that adds k·\|i\| - I_hold to I_b whenever it is positive; built, but it follows a step
+       in about 0.15 to 0.3 us, not 30 ns.
      - step_crest bench at tt (row envelope_step_crest), the step applied at the crest
-     - Still open and listed.
+     - Run at tt: 1346 nA against 200 nA; listed (excess_speed).
    * - C4
      - Calibration leaves the common gain of the halves uncorrected, so parts with a gain above 1.10 clip at
        full scale at the slow corner.

@@ -16,7 +16,7 @@ filter I_b + i and I_b - i, and a cascoded subtractor takes their difference, in
          │ clavik_split │ −i    │  clavik_core │  I_b−i   i4n  │ clavik_sub │
          │              │──────►│ half N       │──────────────►│            │──► outn
          └──────────────┘       └──────▲───────┘               └────────────┘
-                │ |i|                  │ I_b (two matched copies)
+                │ ±i/2                 │ I_b = max(I_hold, 1.25·|i|), two matched copies
                 └─────────►┌────────────┐
  iref ────────────────────►│ clavik_env │  floor = iref / 5
                            └────────────┘
@@ -27,36 +27,38 @@ the filtered input, into 10 kohm and 2 pF.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads; nothing is extracted yet. The table is the
-spec/table.md of the sign-off run (`signoff run signoff/clavik.toml`) of commit d04f486 in a fresh clone. In
-that run the idle bench stopped with a time step too small when en rose; after its time-step ceiling was
-lowered to 200 ns, `signoff sim signoff/clavik.toml idle --corner tt` gave the 32.0 uA shown. Rows that are not
-measured have no bench yet or stop in simulation, and signoff/pending gives the reason for each.
+The table is the spec/table.md of the sign-off run (`signoff run signoff/clavik.toml`, from `.ci/run`) of commit
+14c3012 in a fresh clone. clavik_core is drawn and simulated from its extracted netlist in every row, and the
+other blocks are schematics with estimated wire loads. signoff's own status column reads "on the schematic" for
+every row. Rows that are not measured have no bench yet or stop in simulation, and signoff/pending gives the
+reason for each. The drawn core's own cutoff (`signoff run signoff/core.toml` in the same run, extracted) is 75.98,
+91.29 and 110.9 kHz at slow, tt and fast, against 80 to 120 kHz, and is listed too. The core passes DRC and LVS.
+The whole of `.ci/run` took 51 minutes on 8 cores.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| channel gain at 10 kHz, 2 uA peak, typical | at least -1, at most 1 | 0.15123 | dB | tt | 0.15123 | 0.15123 | met on the schematic |
-| channel gain at 10 kHz, 2 uA peak | at least -1, at most 1 | 0.2314 | dB | fast | 0.059146 | 0.2314 | met on the schematic |
-| -3 dB frequency, untrimmed, core extracted | at least 80, at most 120 | 80.818 | kHz | slow | 80.818 | 119 | met on the schematic |
-| THD at 10 kHz, 20 uA peak | at most -40 | -55.978 | dB | slow | -59.342 | -55.978 | met on the schematic |
-| output error for a 200 nA to 20 uA step against a held 20 uA bias, with mismatch | at most 200 |  | nA |  |  |  | not measured |
-| input-referred noise over 100 kHz, envelope at its floor, core extracted | at most 1 | 0.59077 | nA | fast | 0.52003 | 0.59077 | met on the schematic |
-| differential output for 10 mV rms at 1 MHz on the supply, with mismatch | at most 10 | 41.133 | nA | slow sample 2 | 9.7927 | 41.133 | missed on the schematic |
-| idle supply current | at most 40 | 32.043 | uA | tt | 32.043 | 32.043 | met on the schematic (single bench run, see above) |
+| channel gain at 10 kHz, 2 uA peak, typical | at least -1, at most 1 | -0.013907 | dB | tt | -0.013907 | -0.013907 | met on the schematic |
+| channel gain at 10 kHz, 2 uA peak | at least -1, at most 1 | -0.08258 | dB | slow | -0.08258 | 0.055588 | met on the schematic |
+| -3 dB frequency, untrimmed, core extracted | at least 80, at most 120 | 80.384 | kHz | slow | 80.384 | 119.45 | met on the schematic |
+| THD at 10 kHz, 20 uA peak | at most -40 | -55.265 | dB | slow | -58.15 | -55.265 | met on the schematic |
+| output error for a 200 nA to 20 uA step against a held 20 uA bias, with mismatch | at most 200 | 3133.6 | nA | slow sample 2 | 2032 | 3133.6 | missed on the schematic |
+| input-referred noise over 100 kHz, envelope at its floor, core extracted | at most 1 | 0.60924 | nA | fast | 0.53088 | 0.60924 | met on the schematic |
+| differential output for 10 mV rms at 1 MHz on the supply, with mismatch | at most 10 | 44.566 | nA | slow sample 5 | 6.2531 | 44.566 | missed on the schematic |
+| idle supply current | at most 40 | 32.463 | uA | tt | 32.463 | 32.463 | met on the schematic |
 | 20 uA peak sine over the noise at the envelope floor, on the model | at least 80 |  | dB |  |  |  | not measured |
 | cutoff error after trim, on the model | at most 5 |  | % |  |  |  | not measured (stretch) |
 | model against transistors, gain at 10 kHz | at most 0.5 |  | dB |  |  |  | not measured |
 | largest npn13G2 collector-emitter voltage over supply ramps and enable | at most 1.2 |  | V |  |  |  | not measured |
-| largest npn13G2 collector-emitter voltage at full-scale input | at most 1.2 | 1.2503 | V | slow | 0.89862 | 1.2503 | missed on the schematic |
+| largest npn13G2 collector-emitter voltage at full-scale input | at most 1.2 | 1.0436 | V | slow | 0.876 | 1.0436 | met on the schematic |
 | supply ramps and enable edges after which the bias did not start | at most 0 |  |  |  |  |  | not measured |
-| least phase margin of every feedback loop, at the floor and at full scale | at least 45 | 49.37 | deg | fast | 49.37 | 50.79 | met on the schematic |
+| least phase margin of every feedback loop, at the floor and at full scale | at least 45 | 50.94 | deg | fast | 50.94 | 52.23 | met on the schematic |
 | self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
 | unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| channel gain at 10 kHz, 2 uA peak, at the trim codes -4 and +3 | at least -1, at most 1 | 0.16654 | dB | tt | 0.12792 | 0.16654 | met on the schematic |
-| output error for a 200 nA to 20 uA step at the crest against a held 20 uA bias | at most 200 |  | nA |  |  |  | not measured |
+| channel gain at 10 kHz, 2 uA peak, at the trim codes -4 and +3 | at least -1, at most 1 | -0.038507 | dB | tt | -0.038507 | 0.0025233 | met on the schematic |
+| output error for a 200 nA to 20 uA step at the crest against a held 20 uA bias | at most 200 | 1341.2 | nA | tt | 1341.2 | 1341.2 | missed on the schematic |
 
 ![Channel response at the envelope floor](doc/response.png)
 
@@ -78,9 +80,9 @@ measured have no bench yet or stop in simulation, and signoff/pending gives the 
 
 ## Set-up and use
 
-On a machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys and signoff, two commands do all the
-set-up. The first synthesises the control logic and runs the whole channel at the typical corner, the second
-runs the tests.
+On a machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys, KLayout, Magic, netgen and signoff, two
+commands do all the set-up. The first synthesises the control logic, draws and extracts the core and runs the
+whole channel at the typical corner, the second runs the tests.
 
 ```
 make channel
@@ -89,9 +91,14 @@ make test
 
 `signoff` is a tool the project needs. It is installed on the machine, not with the project (`signoff help`).
 `signoff run signoff/clavik.toml` runs every bench at every corner and mismatch sample that the limits name and
-holds each figure to the specification. Only a last line of `SIGNOFF PASS` means signed off. A last line of
+holds each figure to the specification. `signoff run signoff/core.toml` checks the drawn core (DRC, LVS,
+extraction) and its own cutoff. Only a last line of `SIGNOFF PASS` means signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which CI
 prints. One bench at one corner runs with `signoff sim signoff/clavik.toml BENCH --corner tt`.
+
+Longer records run outside CI: `make crossings` (the ac, noise, idle and thd benches at four crossings of the
+supply, temperature and process ranges) and `make supply-shares` (the output tone with the 1 MHz supply tone on
+one block's supply at a time). `make png` draws the layout picture.
 
 ## Contents
 
@@ -99,8 +106,9 @@ prints. One bench at one corner runs with `signoff sim signoff/clavik.toml BENCH
 |---|---|
 | cells/ | One SPICE subcircuit per block, and clavik_top.spice, which wires them. clavik_ctrl.spice is generated by `make ctrl` from rtl/ and committed. |
 | rtl/ | clavik_ctrl in SystemVerilog |
-| benches/ | ngspice decks, one per bench, around the shared fixture.sp. npn_probes.inc is generated by `make probes`. |
-| scripts/ | The measurements that the benches' post steps run, the loop-gain bench, and the two generators |
-| signoff/ | The sign-off configuration, its locked limits and the open items |
+| layout/ | The KLayout script that draws clavik_core (`make gds`), and the script that draws its picture |
+| benches/ | ngspice decks, one per bench, around the shared fixture.sp, and the crossings configuration. npn_probes.inc and half_probes.inc are generated by `make probes`. |
+| scripts/ | The measurements that the benches' post steps run, the loop-gain bench, and the generators |
+| signoff/ | The sign-off configurations of the channel (clavik.toml) and of the drawn core (core.toml), their locked limits and the open items |
 | tests/ | Tests of the measurements and generators, and the planted faults |
-| doc/ | Design notes and the design review |
+| doc/ | Design notes, the design review, the layout of clavik_core and the datasheet curves |
