@@ -7,38 +7,38 @@ xn1 enb en_h vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.
 * balance steering drive
 * Both steering gates of every bit swing between vss and the quiet rail vq, so that the supply
 * reaches neither half through a switch gate, at any code.
-xp2 bhb0 bh0 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xn2 bhb0 bh0 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xp2q bq0 bhb0 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xn2q bq0 bhb0 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xp3 bhb1 bh1 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xn3 bhb1 bh1 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xp3q bq1 bhb1 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xn3q bq1 bhb1 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xp4 bhb2 bh2 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xn4 bhb2 bh2 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xp4q bq2 bhb2 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xn4q bq2 bhb2 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xp5 bhb3 bh3 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xn5 bhb3 bh3 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xp5q bq3 bhb3 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xn5q bq3 bhb3 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xp6 bhb4 bh4 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xn6 bhb4 bh4 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xp6q bq4 bhb4 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xn6q bq4 bhb4 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xp7 bhb5 bh5 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xn7 bhb5 bh5 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xp7q bq5 bhb5 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xn7q bq5 bhb5 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xp8 bhb6 bh6 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xn8 bhb6 bh6 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xp8q bq6 bhb6 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xn8q bq6 bhb6 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xp9 bhb7 bh7 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xn9 bhb7 bh7 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xp9q bq7 bhb7 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xn9q bq7 bhb7 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+xp2 bhb0 bh0 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xn2 bhb0 bh0 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xp2q bq0 bhb0 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xn2q bq0 bhb0 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xp3 bhb1 bh1 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xn3 bhb1 bh1 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xp3q bq1 bhb1 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xn3q bq1 bhb1 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xp4 bhb2 bh2 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xn4 bhb2 bh2 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xp4q bq2 bhb2 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xn4q bq2 bhb2 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xp5 bhb3 bh3 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xn5 bhb3 bh3 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xp5q bq3 bhb3 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xn5q bq3 bhb3 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xp6 bhb4 bh4 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xn6 bhb4 bh4 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xp6q bq4 bhb4 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xn6q bq4 bhb4 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xp7 bhb5 bh5 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xn7 bhb5 bh5 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xp7q bq5 bhb5 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xn7q bq5 bhb5 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xp8 bhb6 bh6 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xn8 bhb6 bh6 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xp8q bq6 bhb6 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xn8q bq6 bhb6 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xp9 bhb7 bh7 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xn9 bhb7 bh7 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xp9q bq7 bhb7 vq vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
+xn9q bq7 bhb7 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; minimum size, drives one switch gate
 
 * ptat core
 * Every npn runs with selft=0 because self-heating is negligible at these currents and
