@@ -1,6 +1,6 @@
 clavik cutoff at the envelope floor, trim 000
 .include fixture.sp
-.param ipk=0 ipk2=0 fsig=10k tsig=100u tstep=1 iref_dc=1u ten=5u toff=1 ton2=2 en_dc={vddd} tone=0 trim_c=0 load_noisy=1 iac=1 step_phase=0
+.param ipk=0 ipk2=0 fsig=10k tsig=100u tstep=1 iref_dc=1u ten=5u toff=1 ton2=2 en_dc={vddd} tone=0 ttone=0 trim_c=0 load_noisy=1 iac=1 step_phase=0
 .param vdd_start={vdd} tvdd=1n vddd_start={vddd} tvddd=1n ramp=1u
 
 .control

@@ -1,5 +1,5 @@
 * clavik channel in its application: Norton input, reference, ADC loads, control pins driven from vddd
-* the deck sets ipk ipk2 fsig tsig tstep iref_dc ten toff ton2 en_dc tone trim_c load_noisy iac step_phase,
+* the deck sets ipk ipk2 fsig tsig tstep iref_dc ten toff ton2 en_dc tone ttone trim_c load_noisy iac step_phase,
 * and for supply ramps vdd_start tvdd ramp vddd_start tvddd
 .include ../cells/clavik_top.spice
 
@@ -9,7 +9,7 @@
 
 * supplies
 vsupply vdd_ramp 0 dc {vdd} pwl(0 {vdd_start} {tvdd} {vdd_start} {tvdd+ramp} {vdd})
-vtone vdd vdd_ramp dc 0 sin(0 {tone} 1Meg 0)
+vtone vdd vdd_ramp dc 0 sin(0 {tone} 1Meg {ttone})
 vlogic vddd 0 dc {vddd} pwl(0 {vddd_start} {tvddd} {vddd_start} {tvddd+ramp} {vddd})
 
 * enable and trim through the kit's buffers on vddd

@@ -1,9 +1,33 @@
 clavik start-up over supply ramps of 1 us, 100 us and 1 ms in both orders, vddd absent for 1 ms, and en edges
-.include fixture.sp
+.include ../cells/clavik_ctrl.spice
+.include ../cells/clavik_shift.spice
+.include ../cells/clavik_bias.spice
+.include ../cells/clavik_core.spice
+.include ../cells/clavik_sub.spice
+.include start_top.inc
 .include npn_probes.inc
-.param ipk=0 ipk2=0 fsig=10k tsig=100u tstep=1 iref_dc=1u ten=50u toff=1 ton2=2 en_dc=0 tone=0 trim_c=0 load_noisy=1 iac=1 step_phase=0
-.param vdd_start=0 tvdd=10u vddd_start=0 tvddd=30u ramp=1u
+.param vdd_start=0 tvdd=10u vddd_start=0 tvddd=30u ramp=1u ten=50u toff=1 ton2=2 en_dc=0
 .save i(vsupply) v(xdut.en_h)
+
+* supplies
+vsupply vdd 0 dc {vdd} pwl(0 {vdd_start} {tvdd} {vdd_start} {tvdd+ramp} {vdd})
+vlogic vddd 0 dc {vddd} pwl(0 {vddd_start} {tvddd} {vddd_start} {tvddd+ramp} {vddd})
+
+* enable and trim 000 through the kit's buffers on vddd
+ven en_drive 0 dc {en_dc} pwl(0 0 {ten} 0 {ten+2n} {vddd} {toff} {vddd} {toff+2n} 0 {ton2} 0 {ton2+2n} {vddd})
+.include pace.inc
+xen_buffer en en_drive vddd 0 sg13g2_buf_2
+xtrim0_buffer trim0 0 vddd 0 sg13g2_buf_1
+xtrim1_buffer trim1 0 vddd 0 sg13g2_buf_1
+xtrim2_buffer trim2 0 vddd 0 sg13g2_buf_1
+
+* ADC inputs
+rload_p outp 0 10k
+cload_p outp 0 2p
+rload_n outn 0 10k
+cload_n outn 0 2p
+
+xdut en trim0 trim1 trim2 outp outn vdd vddd 0 clavik_start
 
 .control
 set wr_singlescale

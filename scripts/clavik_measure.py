@@ -103,6 +103,19 @@ def tone_rms(time, values, frequency, start, stop):
     return amplitude(time, values, frequency, start, stop) / math.sqrt(2)
 
 
+def band_rms(time, values, tone, signal, start, stop, width=3, per_tone_cycle=32):
+    """rms of every component within width signal frequencies of tone, the tone's own line and the sidebands that
+    it puts on the signal included. The window must hold whole cycles of the signal and of the tone."""
+    if width < 0 or signal <= 0 or tone <= width * signal:
+        raise MeasureError(f"no band of {width} times {signal:g} Hz around {tone:g} Hz")
+    count = cycles(signal, start, stop)
+    tones = cycles(tone, start, stop)
+    samples = uniform(time, values, start, stop, tones * per_tone_cycle)
+    peaks = 2 * np.abs(np.fft.rfft(samples)) / len(samples)
+    band = peaks[tones - width * count: tones + width * count + 1]
+    return float(np.sqrt(np.sum(band ** 2) / 2))
+
+
 def mean(time, values, start, stop):
     if stop <= start:
         raise MeasureError("empty window")

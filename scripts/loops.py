@@ -3,6 +3,7 @@
 
 Each loop is broken at one device terminal of a copy of the netlist that signoff hands over, where a series voltage
 source and a current source inject in turn (Middlebrook). The rest of the channel stays as it is, in its bench.
+Each input's operating point is found once, on the unbroken channel, and starts every loop deck at that input.
 """
 
 import os
@@ -110,48 +111,105 @@ def fixture_text():
     return re.sub(r"\n\+", " ", (ROOT / "cells" / "clavik_ctrl.spice").read_text() + top + "\n" + fixture)
 
 
-def run_loop(folder, header, netlist, loop, label, current):
+PARAMETERS = (".param ipk=0 ipk2=0 fsig=10k tsig=100u tstep=1 iref_dc=1u ten=5u toff=1 ton2=2 en_dc={vddd} tone=0 ttone=0 "
+              "trim_c=0 load_noisy=1 iac=0 step_phase=0")
+
+FAILED = re.compile(r"(?m)^\s*(Error|error:)|Timestep too small|aborted|simulation\(s\) aborted")
+
+
+def run_deck(folder, stem, text, what):
+    """Run one deck with a single-threaded ngspice; any error in its log fails the bench."""
+    (folder / f"{stem}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
+    (folder / f"{stem}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
+        raise MeasureError(f"ngspice failed on {what}; see {folder}/{stem}.log")
+
+
+def nodesets(text):
+    """.nodeset lines from the .ic lines that ngspice's wrnodev writes; a line of another form, or a file with no
+    node, fails."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic v\(([^\s()]+)\) = ([-+0-9.eE]+)", line.strip())
+        if not match:
+            raise MeasureError(f"unparsed line in the operating point: {line!r}")
+        lines.append(f".nodeset v({match[1]})={float(match[2]):.10g}")
+    if not lines:
+        raise MeasureError("the operating point holds no node voltage")
+    return "\n".join(lines)
+
+
+def operating_point(folder, header, netlist, label, current):
+    """Operating point of the unbroken channel at one input current, as .nodeset lines.
+
+    The breaks add only sources of zero value, so the loop decks share this point. Found from cold once per input,
+    it spares each loop deck the gmin and source stepping that took most of its time."""
+    stem = f"op_{label}"
+    run_deck(folder, stem, "\n".join([
+        f"operating point at {label}",
+        f'.include "{header}"',
+        f'.include "{os.environ["PDK_ROOT"]}/{STDCELLS}"',
+        netlist + "\n" + fixture_text(),
+        PARAMETERS,
+        ".param vdd_start={vdd} tvdd=1n vddd_start={vddd} tvddd=1n ramp=1u",
+        f"idc 0 source dc {current}",
+        ".control",
+        "op",
+        f"wrnodev {stem}.ic",
+        ".endc",
+        ".end",
+    ]), f"the operating point at {label}")
+    return nodesets((folder / f"{stem}.ic").read_text())
+
+
+def run_loop(folder, header, netlist, loop, label, current, start):
+    """Loop gain at one input: one deck runs the voltage and then the current injection, starting from the
+    operating point in start; a deck that fails from there runs again from cold."""
     name, cell, terminals, side, path = loop
     if not re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\b", netlist) and name in EXTRACTED:
         cell, path, net, devices = EXTRACTED[name]
         terminals = terminals_on(netlist, cell, net, devices)
     instance = path.rpartition(".")[2]
     circuit = retarget(netlist + "\n" + fixture_text(), instance, cell) + "\n" + cut(netlist, cell, terminals, side)
-    tables = {}
-    # two decks rather than alterparam, which does not reach the sources inside the subcircuit
-    for run, (voltage, current_injected, vectors) in {
-        "v": (1, 0, [f"v({path}.probe_x)", f"v({path}.probe_y)"]),
-        "i": (0, 1, [f"i(v.{path}.vloop_z)"]),
-    }.items():
-        stem = f"{name}_{label}_{run}"
-        lets = [line for index, vector in enumerate(vectors)
+    stem = f"{name}_{label}"
+    columns = {"v": [f"v({path}.probe_x)", f"v({path}.probe_y)"], "i": [f"i(v.{path}.vloop_z)"]}
+
+    def analysis(run):
+        lets = [line for index, vector in enumerate(columns[run])
                 for line in (f"let re_{index} = real({vector})", f"let im_{index} = imag({vector})")]
-        columns = " ".join(f"re_{index} im_{index}" for index in range(len(vectors)))
-        text = "\n".join([
-            f"loop {name} at {label}, {run} injection",
+        names = " ".join(f"re_{index} im_{index}" for index in range(len(columns[run])))
+        return ["ac dec 20 0.1 1G", *lets, f"wrdata {stem}_{run}.dat {names}"]
+
+    def deck(nodeset):
+        return "\n".join([
+            f"loop {name} at {label}",
             f'.include "{header}"',
             f'.include "{os.environ["PDK_ROOT"]}/{STDCELLS}"',
             circuit,
-            ".param ipk=0 ipk2=0 fsig=10k tsig=100u tstep=1 iref_dc=1u ten=5u toff=1 ton2=2 en_dc={vddd} tone=0 "
-            "trim_c=0 load_noisy=1 iac=0 step_phase=0",
-            f".param vdd_start={{vdd}} tvdd=1n vddd_start={{vddd}} tvddd=1n ramp=1u loop_v={voltage} loop_i={current_injected}",
+            PARAMETERS,
+            ".param vdd_start={vdd} tvdd=1n vddd_start={vddd} tvddd=1n ramp=1u loop_v=1 loop_i=0",
             f"idc 0 source dc {current}",
+            nodeset,
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
-            "ac dec 20 0.1 1G",
-            *lets,
-            f"wrdata {stem}.dat {columns}",
+            *analysis("v"),
+            f"alter @v.{path}.vloop_z[acmag]=0",
+            f"alter @i.{path}.iloop_z[acmag]=1",
+            *analysis("i"),
             ".endc",
             ".end",
         ])
-        (folder / f"{stem}.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
-        (folder / f"{stem}.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|aborted", done.stdout + done.stderr):
-            raise MeasureError(f"ngspice failed on loop {name} at {label}; see {folder}/{stem}.log")
-        tables[run] = read_table(folder / f"{stem}.dat")
-    voltages, currents = tables["v"], tables["i"]
+
+    try:
+        run_deck(folder, stem, deck(start), f"loop {name} at {label}")
+    except MeasureError:
+        (folder / f"{stem}.log").rename(folder / f"{stem}_from_op.log")
+        run_deck(folder, stem, deck("* from cold"), f"loop {name} at {label}, from cold")
+    voltages, currents = read_table(folder / f"{stem}_v.dat"), read_table(folder / f"{stem}_i.dat")
     loop_gain = middlebrook(column(voltages, "re_0") + 1j * column(voltages, "im_0"),
                             column(voltages, "re_1") + 1j * column(voltages, "im_1"),
                             column(currents, "re_0") + 1j * column(currents, "im_0"))
@@ -162,9 +220,10 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     margins, peaks = {}, {}
-    for loop in LOOPS:
-        for label, current in INPUTS.items():
-            frequency, loop_gain = run_loop(folder, header, netlist, loop, label, current)
+    for label, current in INPUTS.items():
+        start = operating_point(folder, header, netlist, label, current)
+        for loop in LOOPS:
+            frequency, loop_gain = run_loop(folder, header, netlist, loop, label, current, start)
             key = f"{loop[0]}_{label}"
             # a loop whose gain stays below 1 at every frequency is stable whatever its phase, and has no margin
             if np.max(np.abs(loop_gain)) < 1:

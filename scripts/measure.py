@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from clavik_measure import (MeasureError, column, corner_frequency, gain_db, half_inputs, half_units,  # noqa: E402
+from clavik_measure import (MeasureError, band_rms, column, corner_frequency, gain_db, half_inputs, half_units,  # noqa: E402
                             largest_difference, least_half, mean, device_totals, largest_vce, noise_totals, read_table, thd_db, tone_rms,
                             vce_pairs)
 
@@ -18,6 +18,11 @@ SIGNAL = 10e3
 TONE = 1e6
 PROBES = Path(__file__).resolve().parent.parent / "benches" / "npn_probes.inc"
 STARTED_UA = 10.0
+
+# one signal period once the envelope has settled, 100 us after the signal starts
+CHANNEL_WINDOW = (200e-6, 300e-6)
+# five signal periods, 100 us after the signal starts
+THD_WINDOW = (150e-6, 650e-6)
 HALF_PROBES = PROBES.parent / "half_probes.inc"
 START_CASES = ("vdd_first_1us", "vddd_first_1us", "vdd_first_100us", "vddd_first_100us", "vdd_first_1ms",
                "vddd_first_1ms", "vddd_absent", "en_edges")
@@ -43,8 +48,8 @@ def channel(folder):
     for name, file in (("gain_db", "channel.dat"), ("gain_held_db", "channel_held.dat"), ("gain_floor_db", "channel_floor.dat")):
         table = read_table(folder / file)
         time = column(table, "time")
-        figures[name] = gain_db(time, column(table, "i(vinput)"), differential(table), SIGNAL, 300e-6, 500e-6)
-        runs[name] = (table, 300e-6, 500e-6)
+        figures[name] = gain_db(time, column(table, "i(vinput)"), differential(table), SIGNAL, *CHANNEL_WINDOW)
+        runs[name] = (table, *CHANNEL_WINDOW)
     figures["held_minus_floor_db"] = figures["gain_held_db"] - figures["gain_floor_db"]
     figures.update(half_figures(runs.values()))
     figures["half_min_floor_na"] = half_figures([runs["gain_floor_db"]])["half_min_na"]
@@ -68,7 +73,7 @@ def thd(folder):
     table = read_table(folder / "thd.dat")
     time = column(table, "time")
     out = differential(table)
-    start, stop = 300e-6, 800e-6
+    start, stop = THD_WINDOW
     positive, negative = column(table, "i(vsense_p)"), column(table, "i(vsense_n)")
     window = (time >= start) & (time <= stop)
     figures = {"thd_db": thd_db(time, out, SIGNAL, start, stop),
@@ -80,11 +85,11 @@ def thd(folder):
     return figures
 
 
-def step(folder, prefix="step", stepped=250e-6):
+def step(folder, prefix="step", stepped=150e-6):
     """Largest difference between the dynamic and the held run, before and after the step."""
     dynamic = read_table(folder / f"{prefix}.dat")
     held = read_table(folder / f"{prefix}_held.dat")
-    settle, end = stepped - 100e-6, stepped + 175e-6
+    settle, end = stepped - 80e-6, stepped + 60e-6
     figures = {}
     for name, start, stop in (("error_before_na", settle, stepped), ("error_after_na", stepped, end)):
         figures[name] = 1e9 * largest_difference(column(dynamic, "time"), differential(dynamic),
@@ -95,7 +100,7 @@ def step(folder, prefix="step", stepped=250e-6):
 
 
 def step_crest(folder):
-    return step(folder, "step_crest", 275e-6)
+    return step(folder, "step_crest", 175e-6)
 
 
 def trim(folder):
@@ -104,15 +109,19 @@ def trim(folder):
     for code, file in (("m4", "trim_m4.dat"), ("p3", "trim_p3.dat")):
         table = read_table(folder / file)
         figures[f"gain_{code}_db"] = gain_db(column(table, "time"), column(table, "i(vinput)"), differential(table),
-                                             SIGNAL, 300e-6, 500e-6)
+                                             SIGNAL, *CHANNEL_WINDOW)
     return figures
 
 
 def supply(folder):
+    """Every component within three signal frequencies of the tone, at the floor and at 20 uA peak, from one run;
+    the tone's own line alone is printed beside each."""
+    table = read_table(folder / "supply.dat")
+    time, out = column(table, "time"), differential(table)
     figures = {}
-    for name, file in (("floor_rms_na", "supply_floor.dat"), ("signal_rms_na", "supply_signal.dat")):
-        table = read_table(folder / file)
-        figures[name] = 1e9 * tone_rms(column(table, "time"), differential(table), TONE, 100e-6, 200e-6)
+    for level, (start, stop) in (("floor", (70e-6, 170e-6)), ("signal", (220e-6, 320e-6))):
+        figures[f"{level}_rms_na"] = 1e9 * band_rms(time, out, TONE, SIGNAL, start, stop)
+        figures[f"{level}_line_na"] = 1e9 * tone_rms(time, out, TONE, start, stop)
     figures["output_rms_na"] = max(figures["floor_rms_na"], figures["signal_rms_na"])
     return figures
 

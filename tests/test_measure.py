@@ -49,6 +49,64 @@ def test_tone_rms_of_ten_millivolts():
     assert measure.tone_rms(time, signal, 1e6, 300e-6, 400e-6) == pytest.approx(10e-3, rel=0.01)
 
 
+def test_band_rms_counts_the_sidebands_and_nothing_outside_the_band():
+    time = uneven_time(200e-6, 200000)
+    line = sine(time, 14.142e-3, 1e6)
+    sidebands = sine(time, 20e-3, 0.99e6) + sine(time, 20e-3, 1.01e6, 0.4)
+    outside = sine(time, 0.5, 1.05e6) + sine(time, 1.0, 10e3)
+    total = measure.band_rms(time, line + sidebands + outside, 1e6, 10e3, 100e-6, 200e-6)
+    assert total == pytest.approx(math.sqrt(10e-3 ** 2 + 2 * (20e-3 / math.sqrt(2)) ** 2), rel=0.01)
+    alone = measure.band_rms(time, line + outside, 1e6, 10e3, 100e-6, 200e-6)
+    assert alone == pytest.approx(10e-3, rel=0.01)
+    wider = measure.band_rms(time, line + outside, 1e6, 10e3, 100e-6, 200e-6, width=5)
+    assert wider == pytest.approx(math.sqrt(10e-3 ** 2 + 0.5 ** 2 / 2), rel=0.01)
+
+
+def test_band_rms_refuses_a_partial_signal_cycle():
+    time = uneven_time(200e-6, 200000)
+    with pytest.raises(measure.MeasureError):
+        measure.band_rms(time, sine(time, 1.0, 1e6), 1e6, 10e3, 100e-6, 150e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.band_rms(time, sine(time, 1.0, 1e6), 1e6, 10e3, 150e-6, 250e-6)
+
+
+def write_supply_table(folder, floor, signal):
+    """One run: the tone at the floor up to 170 us, then at a 20 uA peak signal with sidebands, differential."""
+    time = np.linspace(0.0, 320e-6, 128001)
+    late = time >= 170e-6
+    out = sine(time, floor * math.sqrt(2), 1e6) + late * (sine(time, 20e-6, 10e3) + sine(time, signal, 0.99e6)
+                                                         + sine(time, signal, 1.01e6))
+    rows = "\n".join(f"{t:.9e} {0.0:.9e} {t:.9e} {o / 2:.12e} {t:.9e} {-o / 2:.12e}" for t, o in zip(time, out))
+    write(folder / "supply.dat", f"time i(vinput) time i(vsense_p) time i(vsense_n)\n{rows}\n")
+
+
+def run_supply_script(folder):
+    return subprocess.run([sys.executable, str(Path(__file__).resolve().parent.parent / "scripts" / "measure.py"),
+                           "supply"], capture_output=True, text=True, env=os.environ | {"SIGNOFF_DIR": str(folder)})
+
+
+def test_supply_bench_takes_the_worse_window_in_both_orders(tmp_path):
+    for floor, sideband in ((5e-9, 2e-9), (1e-9, 20e-9)):
+        write_supply_table(tmp_path, floor, sideband)
+        result = run_supply_script(tmp_path)
+        assert result.returncode == 0, result.stderr
+        figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+        signal = math.sqrt(floor ** 2 + sideband ** 2) * 1e9
+        assert figures["floor_rms_na"] == pytest.approx(floor * 1e9, rel=0.02)
+        assert figures["signal_rms_na"] == pytest.approx(signal, rel=0.02)
+        assert figures["signal_line_na"] == pytest.approx(floor * 1e9, rel=0.02)
+        assert figures["output_rms_na"] == pytest.approx(max(floor * 1e9, signal), rel=0.02)
+
+
+def test_supply_bench_fails_on_missing_or_short_table(tmp_path):
+    result = run_supply_script(tmp_path)
+    assert result.returncode != 0 and "output_rms_na" not in result.stdout
+    write(tmp_path / "supply.dat", "time i(vinput) time i(vsense_p) time i(vsense_n)\n0 0 0 0 0 0\n1e-4 0 1e-4 1 1e-4 1\n"
+          "2e-4 0 2e-4 2 2e-4 2\n")
+    result = run_supply_script(tmp_path)
+    assert result.returncode != 0 and "output_rms_na" not in result.stdout
+
+
 def test_corner_frequency_of_first_order_responses():
     frequency = np.logspace(3, 7, 161)
     for corner in (100e3, 50e3):

@@ -153,6 +153,17 @@ def test_loop_cut_refuses_a_missing_instance_or_two_nets():
     assert loops.retarget("xa in out vss amp\n", "xa", "amp") == "xa in out vss loop_cut\n"
 
 
+def test_loop_start_from_the_operating_point_that_wrnodev_wrote():
+    import loops
+    written = ("* Intermediate Transient Solution\n* Circuit: loop\n.ic v(vdd) = 3.3\n"
+               ".ic v(xdut.xbias.n1) = -1.250000000e-01\n\n")
+    assert loops.nodesets(written) == ".nodeset v(vdd)=3.3\n.nodeset v(xdut.xbias.n1)=-0.125"
+    with pytest.raises(loops.MeasureError):
+        loops.nodesets("* nothing but comments\n")
+    with pytest.raises(loops.MeasureError):
+        loops.nodesets(".ic v(vdd) = 3.3\n.ic v(n1) 0.7\n")
+
+
 def shares_table(path, amplitude):
     time = np.linspace(0.0, 200e-6, 40001)
     tone = amplitude * np.sin(2 * np.pi * 1e6 * time)
@@ -180,11 +191,11 @@ def test_supply_shares_name_the_block_and_level(tmp_path):
     assert " = " not in done.stdout
 
 
-def test_pace_gives_a_corner_every_10_ns_for_5_us_after_en():
+def test_pace_gives_a_corner_every_50_ns_for_5_us_after_en():
     text = " ".join(line.lstrip("+ ") for line in pace.pace_lines())
-    assert text.startswith("vpace pace 0 pwl(0 0 10n 1 20n 0 ") and text.endswith(") td={ten}")
+    assert text.startswith("vpace pace 0 pwl(0 0 50n 1 100n 0 ") and text.endswith(") td={ten}")
     words = text[text.index("(") + 1:text.index(")")].split()
     times = [float(word.rstrip("n")) for word in words[0::2]]
-    assert len(times) == 501 and times[-1] == 5000
-    assert all(later - earlier == 10 for earlier, later in zip(times, times[1:]))
+    assert len(times) == 101 and times[-1] == 5000
+    assert all(later - earlier == 50 for earlier, later in zip(times, times[1:]))
     assert all(len(line) <= 110 for line in pace.pace_lines())
