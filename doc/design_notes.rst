@@ -78,11 +78,12 @@ extracted netlist of clavik_core. Nothing else is changed in it.
 Figures of the sign-off run
 ---------------------------
 
-The sign-off run of commit 14c3012 in a fresh clone (`bash .ci/run`, which runs `signoff run
+The sign-off run of commit ddf8106 in a fresh clone (`bash .ci/run`, which runs `signoff run
 signoff/clavik.toml`) gave the figures below. clavik_core is extracted in every run, and the other blocks are
 schematics with estimated wire loads. signoff's own table marks every row as schematic, although the core in
 these runs is the extracted netlist that signoff/clavik.toml names (the half probes name its renumbered
-devices). The spec check took 2677 s.
+devices). The start bench simulates the bias generator, the shifters, the standard-cell logic, the core and the
+subtractor, with the splitter's and the detector's bias inputs as loads (Simulation cost).
 
 .. list-table::
    :header-rows: 1
@@ -92,52 +93,43 @@ devices). The spec check took 2677 s.
      - Range over the corners and samples
    * - channel gain_db
      - -0.014 dB
-     - -0.083 to 0.056 dB
-   * - gain_held_db - gain_floor_db
-     - -0.178 dB
-     - -0.178 to -0.185 dB
-   * - channel half_min_na
-     - 81.9 nA
-     - 66.5 to 109.3 nA
+     - -0.084 to 0.055 dB
    * - ac f3db_khz
      - 97.3 kHz
      - 80.4 to 119.5 kHz
    * - thd thd_db
      - -56.7 dB
      - -55.3 to -58.2 dB
-   * - thd output currents
-     - 2.18 to 21.88 uA
-     - 1.10 to 23.35 uA
    * - thd vce_max_v
-     - 0.983 V
-     - 0.875 to 1.042 V
+     - 0.981 V
+     - 0.876 to 1.044 V
    * - noise input_rms_na
      - 0.562 nA
      - 0.531 to 0.609 nA
-   * - noise split_share_na, sub_share_na
-     - 0.404, 0.315 nA
-     - 0.359 to 0.455, 0.305 to 0.337 nA
    * - step error_na, five samples a corner
-     - 2097 to 3105 nA
-     - 2032 to 3134 nA
+     - 2104 to 3123 nA
+     - 2036 to 3145 nA
    * - step_crest error_na
-     - 1341 nA
+     - 1354 nA
      - tt only
    * - supply output_rms_na, five samples a corner
-     - 9.8 to 36.2 nA
-     - 6.3 to 44.6 nA (0.35 to 1.45 nA at the floor)
+     - 145 to 169 nA (0.84 to 1.50 nA at the floor)
+     - 102 to 194 nA (0.52 to 1.65 nA at the floor)
    * - idle supply_ua
      - 32.5 uA
      - tt only
    * - trim gain_db at c = -4 and +3
-     - 0.003 and -0.039 dB
+     - 0.002 and -0.039 dB
      - tt only
    * - start failures, vce_max_v
-     - stops (see below)
-     - 0 failures, 1.048 V at slow and 0.915 V at fast
+     - 0, 1.002 V
+     - 0 at every corner, 0.915 to 1.053 V
    * - loops phase_margin_deg
      - 51.7 deg
      - 50.9 to 52.2 deg
+
+The supply figure counts every component within three signal frequencies of 1 MHz (Supply tone and its
+sidebands), so it is not comparable with the 1 MHz line alone that earlier runs gave.
 
 
 Records outside the sign-off run
@@ -510,56 +502,163 @@ Open points
   edge.
 - The balance calibration is not built, so the step and supply rows with mismatch carry the halves' raw
   mismatch.
-- With en low the supply current falls slowly: 50 us after en falls the start bench still reads 2.7 uA at tt
-  and 18.2 uA at slow, against 0.39 uA at fast. The cause is not found yet.
+- With en low the supply current falls slowly: 50 us after en fell the whole-channel start bench of 14c3012
+  still read 2.7 uA at tt and 18.2 uA at slow. The start bench without the splitter and the detector reads
+  0.29, 0.25 and 0.38 uA at tt, slow and fast 40 to 50 us after en falls (sign-off run of ddf8106), so the
+  current that decays flows in one of those two blocks. The node that holds it is not found yet.
 
-CPU time of the benches
------------------------
+Simulation cost
+---------------
 
-Each figure is the time from the start of a run's deck to its last output in the sign-off run of commit
-14c3012, on 8 cores shared by every run, so it is an upper bound on that run's CPU time.
+CI must leave room for the balance calibration, which every transient run will carry, and the finished project
+must finish `.ci/run` within 100 minutes on a 2-core machine of the slower kind. The benches were therefore cut
+to what each figure needs, with the corners and samples that the limits name left as they were.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs in the deck
-     - Time at tt
-   * - channel
-     - three transients of 500 us
-     - 6.9 min
-   * - ac
-     - operating point and .ac
-     - 1.0 min
+     - Before (landed commit b5f98a2)
+     - Now
+   * - supply
+     - two runs of 200 us at a 50 ns ceiling, the 1 MHz line over 100 to 200 us of each
+     - one run of 320 us at a 50 ns ceiling, the floor measured over 70 to 170 us, 20 uA peak from 170 us and
+       measured over 220 to 320 us, the tone from 60 us
+   * - step, step_crest
+     - two runs of 425 and 450 us, step at 250 and 275 us
+     - two runs of 210 and 235 us, step at 150 and 175 us, error windows from 80 us before to 60 us after it
+   * - channel, trim
+     - runs of 500 us, gain over 300 to 500 us
+     - runs of 300 us, gain over 200 to 300 us (one signal period)
    * - thd
-     - one transient of 800 us
-     - 3.2 min
-   * - step (one sample)
-     - two transients of 425 us
-     - 4.3 to 4.7 min
-   * - step_crest
-     - two transients of 450 us
-     - 3.7 min
-   * - noise
-     - operating point and .noise
-     - 1.4 min
-   * - supply (one sample)
-     - two transients of 200 us with a 50 ns ceiling
-     - 5.0 to 5.3 min
-   * - idle
-     - one transient of 400 us
-     - 1.9 min
-   * - trim
-     - two transients of 500 us
-     - 3.7 min
+     - 800 us, five periods from 300 us
+     - 650 us, five periods from 150 us, the signal from 50 us
    * - loops
-     - 48 operating points and .ac sweeps
-     - 18.2 min
+     - 42 decks, each finding the channel's operating point from cold
+     - the operating point found once for each input and handed to 21 decks as .nodeset lines, each deck
+       running both injections
    * - start
-     - eight transients, 5.0 ms in all, with a 100 ns ceiling
-     - 21.3 min (one case stops)
+     - the whole channel
+     - the bias generator, the shifters and the standard-cell logic, with the core and the subtractor whole and
+       the bias inputs of the splitter and the detector as loads
+   * - every transient
+     - a time point forced every 10 ns for 5 us after en rises (benches/pace.inc)
+     - every 50 ns
 
-The whole run of `.ci/run` took 51 min 14 s of wall-clock time and 308 CPU minutes on 8 cores, against the 30 minutes aimed at. Alone at tt on one core, before the MOS groups were merged, the
-channel bench took 4 min 44 s and after it 3 min 22 s, the ac bench 48.9 and 32.0 s, and the idle bench
-1 min 28 s and 49.7 s.
+The splitter and the detector take no part in the start-up of the bias, so the start bench leaves them out
+except for the devices that load the bias lines. The core stays whole, since its collectors are held by
+collector_startup, and so does the subtractor, whose reference draws the common-mode current.
+
+Each changed bench was run at tt without mismatch before and after, with the same measure (`signoff sim
+signoff/clavik.toml BENCH --corner tt --samples 0` on b5f98a2 and on the change).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - channel gain_db, gain_held_db, gain_floor_db
+     - -0.0139, -0.0945, 0.0834 dB
+     - -0.0143, -0.0945, 0.0834 dB
+   * - thd thd_db, vce_max_v
+     - -56.706 dB, 0.9814 V
+     - -56.705 dB, 0.9814 V
+   * - trim gain_db at -4 and +3
+     - 0.0025, -0.0385 dB
+     - 0.0022, -0.0391 dB
+   * - step error_before_na, error_after_na
+     - 53.06, 85.99 nA
+     - 52.97, 87.75 nA
+   * - step_crest error_na
+     - 1341.2 nA
+     - 1354.2 nA
+   * - supply floor and full-scale band (three signal frequencies around 1 MHz)
+     - 0.956, 158.9 nA
+     - 0.985, 158.9 nA
+   * - loops phase_margin_deg, and every loop's own margin
+     - 51.68 deg
+     - 51.68 deg, each loop within 0.02 deg
+   * - start failures, vce_max_v
+     - stops at 655 us in the 1 ms ramp with vdd first
+     - 0, 1.002 V
+
+The step error after the step moves by 2 %, which is the spacing of the time points at the peak of a spike
+about 0.3 us wide. The window after the step was checked against the run's own data: 50, 60 and 100 us give the
+same largest difference. With a 100 ns ceiling the supply bench gave 0.797 nA at the floor against 0.985 nA
+(160.5 against 158.9 nA at full scale), and with 200 ns 0.764 nA, so the 50 ns ceiling stays for the whole run.
+The pace source at 50 ns gave the same supply figures as at 10 ns within 0.01 %.
+
+CPU time of the benches
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each figure is the time from a run's deck to its last output in the sign-off run of `.ci/run` in a fresh clone on
+8 cores, in minutes. Every run of the configuration shares the cores, so these are upper bounds on each run's CPU
+time. The landed commit's run shared the machine with other simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - b5f98a2 tt, slow, fast
+     - ddf8106 tt, slow, fast
+   * - channel
+     - 4.0, 4.5, 4.5
+     - 1.6, 1.6, 1.6
+   * - ac
+     - 0.5, 0.5, 0.5
+     - 0.5, 0.4, 0.5
+   * - thd
+     - 2.2, 2.2, 2.3
+     - 0.9, 0.9, 1.0
+   * - step (five samples)
+     - 14.0, 12.8, 13.9
+     - 5.0, 5.2, 5.2
+   * - step_crest
+     - 3.2 (tt only)
+     - 1.0
+   * - noise
+     - 0.8, 0.8, 0.8
+     - 0.6, 0.6, 0.5
+   * - supply (five samples)
+     - 26.4, 28.5, 21.4
+     - 7.5, 7.2, 6.5
+   * - idle
+     - 1.7 (tt only)
+     - 0.6
+   * - trim
+     - 2.9 (tt only)
+     - 1.0
+   * - loops
+     - 7.2, 7.0, 6.4
+     - 1.9, 2.0, 12.4
+   * - start
+     - 7.4, 5.5, 5.4
+     - 3.3, 3.1, 3.1
+   * - sum of the spec runs
+     - 187 min
+     - 76 min
+
+At fast the loop decks that started from the swept operating point still fell back to gmin stepping and took
+2.6 times as long as a cold start (45 against 17 s for one deck), so once one deck has stepped the loop bench
+starts every remaining deck at that corner from cold; at tt and slow the start from the operating point
+converges at once (3 to 4 s a deck).
+
+The whole of `.ci/run` on b5f98a2 took 8871 CPU seconds (147.9 minutes) and 36 minutes of wall time on 8
+cores, and on ddf8106 5003 CPU seconds (83.4 minutes) and 20 minutes, 56 % of the landed commit's CPU time. A
+third, about 49 CPU minutes, is not reached (ci_time in signoff/pending). What remains is mostly the supply
+bench's 50 ns ceiling over 320 us (7100 time points a run, of which the two windows hold 4000) and the start
+of every transient: the first 20 us, as the supplies ramp and the bias starts after en, take about 1000 time
+points of each run's 2000 in the step bench. Three further cuts were tried:
+
+1. A time-step ceiling of 500 ns or 1 us in the start bench, which would take its 4.6 ms of ramps from about
+   46000 time points to a fraction of that: with 1 us the slow corner stopped at 640 us in the 1 ms ramp with vdd
+   first, with 500 ns slow stopped at 173 us and tt at 476 us, each with a time step too small in Q1 of the
+   PTAT core. The start bench keeps 100 ns.
+2. No pace source at all: of 18 start-ups (the step bench's dynamic and held runs over 40 us, five samples at
+   each corner, and the channel at each corner) four at slow stopped 2.0 to 2.2 us after en with a time step
+   too small, naming Q1 of the PTAT core, a core unit or enb. A pace of 50 ns passed all 18. Raising the
+   capacitance on vb from 10 to 200 fF let the channel at slow run through but not the three step samples,
+   whose stops moved to other devices, and reltol = 1e-4 passed the channel at 1.75 times the CPU time.
+3. A ceiling of 100 ns in the supply bench, which changed the floor figure (above).
 

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who took no part in it and
 specification and the plan. They worked concrete cases by hand and reported only faults that they could show.
 A second review of the plan added the cases C1 to C4. The first whole channel was then read as netlists and run
 at tt, which gave the findings 9 to 14, and the plan revised after them was reviewed once more, which gave the
-findings 15 to 19. The table gives each failing case, its severity, the fix and the test or run that covers it.
+findings 15 to 19. The landed channel with its core drawn was run whole and read, which gave the findings 20 to 28,
+and the revised budgets were reviewed by hand, which gave the findings 29 to 33. The table gives each failing case, its severity, the fix and the test or run that covers it.
 "Run" states whether that test has been run on the current circuit, and in which run.
 
 .. list-table::
@@ -158,6 +159,110 @@ findings 15 to 19. The table gives each failing case, its severity, the fix and 
      - Decide on the change of the output between I_hold = 5 and 25 uA, auto-zeroed at 5 uA.
      - the balance bench's residual offset per seed; error_before_na over the samples
      - Not built yet; listed (clavik_comp).
+   * - 20
+     - Before the calibration a sign-off run takes 141 to 308 CPU minutes, and the calibration adds 0.1 to
+       0.2 ms to every transient, which put a change that carried it past CI's 120 minutes.
+     - Serious
+     - Benches cut to windows as long as each figure needs, no deck over 8 minutes, each changed bench run at
+       tt before and after.
+     - CPU time of every bench at every corner and of the whole run, in the design notes
+     - Run on ddf8106: 83.4 CPU minutes against 147.9 for the landed commit on the same machine (56 %); a third
+       is not reached, listed (ci_time). The loop bench at fast took 12.4 minutes in that run.
+   * - 21
+     - The start bench stops at tt in the 1 ms ramp with vdd first (655 us, Q1 of the PTAT core), and a pace
+       source works round a stop of the same kind after en with its cause unknown.
+     - Serious
+     - A vddd detector whose trip holds above every latch set point, and the stop mended in the circuit; then
+       the pace source removed or kept with its cause.
+     - start bench at tt, slow and fast
+     - Run on ddf8106: the start bench without the splitter and the detector runs every case at every corner (0
+       failures, 0.915 to 1.053 V). The cause is not found: a ceiling of 500 ns or 1 us still stops in Q1, and
+       without the pace source four of 18 start-ups at slow stop. The pace source stays, at 50 ns (design
+       notes, Simulation cost).
+   * - 22
+     - 50 us after en falls 18.2 uA flows at slow and 2.7 uA at tt.
+     - Major
+     - Find the node and mend it; print the supply current 20 us after en falls at every corner, held to 1 uA.
+     - idle bench power-down figure (not built yet)
+     - Not built. The start bench without the splitter and the detector reads 0.25 to 0.38 uA 40 us after en
+       falls (ddf8106), so the current flows in one of those two blocks.
+   * - 23
+     - The untrimmed cutoff misses at two crossings (78.1 kHz with wcs passives, ff MOS and 105 C; 123.1 kHz
+       with bcs passives, ss MOS and -20 C), and the open items did not say so.
+     - Minor
+     - Both listed with their figures until the trimmed cutoff on the model covers them.
+     - signoff/pending (crossing_cutoff_hot, crossing_cutoff_cold); the model's trimmed cutoff
+     - Listed. The model is not written.
+   * - 24
+     - At the crest a step leaves half N starved for about 0.2 us, and the output errs by -1341 nA.
+     - Serious
+     - Gain ahead of the excess diode, so that I_b follows a step within about 30 ns.
+     - step_crest bench (row envelope_step_crest); steps at phases between the zero crossing and the crest
+     - Run on ddf8106: 1354 nA at tt. Not mended; listed (excess_speed).
+   * - 25
+     - The core bench feeds the core from ideal sources into an ideal level, and core_cutoff misses at slow
+       (75.98 kHz).
+     - Major
+     - Load the core with clavik_sub's input devices and feed each half the channel's bias; raise the
+       splitter's input pole.
+     - core_cutoff in signoff/core.toml
+     - Run on ddf8106: 75.98 kHz at slow. Not mended; listed.
+   * - 26
+     - In every mismatch draw the held run sits 2.3 to 3.3 uA below zero, so a part of the leak has one sign.
+     - Major
+     - Find the copy that carries it before the balance DAC is sized.
+     - balance bench (not built yet)
+     - Not built; the step bench on ddf8106 still shows 2036 to 3145 nA.
+   * - 27
+     - The excess copies carry 10 to 20 uA of I_b unmatched while the hold attacks, which leaks 135 to 270 nA
+       (1 sigma) that the calibration cannot see.
+     - Serious
+     - Form I_b once and copy it to both halves through one matched pair, or bound the copies' mismatch by area.
+     - step bench with five samples at every corner once the calibration is in
+     - Not built.
+   * - 28
+     - The supply figure took the 1 MHz bin alone and left out 71 to 132 nA rms in each sideband that the tone
+       puts on the signal.
+     - Serious
+     - Count every component within a few signal frequencies of 1 MHz over whole signal periods; find the block
+       whose gain moves with vdd and hold the gain within 0.1 % for the tone's 14 mV peak.
+     - supply bench at every corner and sample, make supply-shares
+     - The measure is corrected and run on ddf8106: 102 to 194 nA with mismatch, 158.9 nA at tt without. The
+       block is not found yet; listed (supply_tone).
+   * - 29
+     - 101 transient runs start with en rising, and at 0.1 to 0.2 ms each the calibration takes the total past
+       120 CPU minutes on the faster machine.
+     - Serious
+     - The limit stated as 100 minutes of wall time on 2 cores of the slower kind; benches cut to a third first;
+       each deck calibrates once.
+     - CPU time of every bench and of the whole run, in the design notes
+     - Run on ddf8106 (row 20). The calibration is not built.
+   * - 30
+     - A DC input in place of the sine would put the gain modulation exactly on 1 MHz and measure another
+       figure.
+     - Serious
+     - Keep the 10 kHz sine, count the sidebands, and hold both windows in one run.
+     - supply bench at tt before and after the change
+     - Run: 0.956 and 158.9 nA before, 0.985 and 158.9 nA after (design notes, Simulation cost).
+   * - 31
+     - The start-step cases on the whole channel would push the start deck to 19 to 42 minutes a corner.
+     - Serious
+     - The start bench without the signal path; the step after power-up in a bench of its own.
+     - start bench and start_step bench at every corner, each under 8 minutes
+     - The start bench is cut and runs in 3.1 to 3.3 minutes a corner (ddf8106); start_step is not built.
+   * - 32
+     - Each bit of the search needs two settlings of about 10 us at slow, not one.
+     - Serious
+     - About 20 us a bit, 0.2 ms for the calibration, and every budget costed at 0.2 ms.
+     - balance bench at slow with five samples, 100 seeds
+     - Not built.
+   * - 33
+     - A baseline CI run and a full CI before each landing do not fit a session on 2 cores.
+     - Major
+     - The baseline from one run of the landed commit in the background, each landing its own stop, long seed
+       runs as make targets.
+     - the time of each landing's CI in the design notes
+     - The baseline ran once beside the work (36 minutes on 8 cores); the landing's run is in the design notes.
    * - C1
      - Calibration can run before vdd is valid, and the wrong code is then held.
      - Serious

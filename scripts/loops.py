@@ -3,7 +3,8 @@
 
 Each loop is broken at one device terminal of a copy of the netlist that signoff hands over, where a series voltage
 source and a current source inject in turn (Middlebrook). The rest of the channel stays as it is, in its bench.
-Each input's operating point is found once, on the unbroken channel, and starts every loop deck at that input.
+Each input's operating point is found once, on the unbroken channel, and starts every loop deck at that input;
+at a corner where a deck from it still falls back to gmin stepping, the remaining decks start from cold.
 """
 
 import os
@@ -166,8 +167,9 @@ def operating_point(folder, header, netlist, label, current):
 
 
 def run_loop(folder, header, netlist, loop, label, current, start):
-    """Loop gain at one input: one deck runs the voltage and then the current injection, starting from the
-    operating point in start; a deck that fails from there runs again from cold."""
+    """Loop gain at one input, and whether ngspice fell back to gmin stepping: one deck runs the voltage and then
+    the current injection, starting from the operating point in start (or from cold if start is None); a deck that
+    fails from there runs again from cold."""
     name, cell, terminals, side, path = loop
     if not re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\b", netlist) and name in EXTRACTED:
         cell, path, net, devices = EXTRACTED[name]
@@ -205,25 +207,33 @@ def run_loop(folder, header, netlist, loop, label, current, start):
         ])
 
     try:
-        run_deck(folder, stem, deck(start), f"loop {name} at {label}")
+        run_deck(folder, stem, deck(start or "* from cold"), f"loop {name} at {label}")
     except MeasureError:
+        if start is None:
+            raise
         (folder / f"{stem}.log").rename(folder / f"{stem}_from_op.log")
         run_deck(folder, stem, deck("* from cold"), f"loop {name} at {label}, from cold")
+    stepped = "gmin stepping" in (folder / f"{stem}.log").read_text()
     voltages, currents = read_table(folder / f"{stem}_v.dat"), read_table(folder / f"{stem}_i.dat")
     loop_gain = middlebrook(column(voltages, "re_0") + 1j * column(voltages, "im_0"),
                             column(voltages, "re_1") + 1j * column(voltages, "im_1"),
                             column(currents, "re_0") + 1j * column(currents, "im_0"))
-    return column(voltages, "frequency"), loop_gain
+    return column(voltages, "frequency"), loop_gain, stepped
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     margins, peaks = {}, {}
+    from_op = True
     for label, current in INPUTS.items():
-        start = operating_point(folder, header, netlist, label, current)
+        start = operating_point(folder, header, netlist, label, current) if from_op else None
         for loop in LOOPS:
-            frequency, loop_gain = run_loop(folder, header, netlist, loop, label, current, start)
+            frequency, loop_gain, stepped = run_loop(folder, header, netlist, loop, label, current, start)
+            # where a deck from the operating point still ends in gmin stepping (at 105 C it took 2.6 times as
+            # long as a cold start), every remaining deck at this corner starts from cold
+            if stepped and start is not None:
+                start, from_op = None, False
             key = f"{loop[0]}_{label}"
             # a loop whose gain stays below 1 at every frequency is stable whatever its phase, and has no margin
             if np.max(np.abs(loop_gain)) < 1:
