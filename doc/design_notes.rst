@@ -645,8 +645,11 @@ starts every remaining deck at that corner from cold; at tt and slow the start f
 converges at once (3 to 4 s a deck).
 
 The whole of `.ci/run` on b5f98a2 took 8871 CPU seconds (147.9 minutes) and 36 minutes of wall time on 8
-cores, and on ddf8106 5003 CPU seconds (83.4 minutes) and 20 minutes, 56 % of the landed commit's CPU time. A
-third, about 49 CPU minutes, is not reached (ci_time in signoff/pending). What remains is mostly the supply
+cores, and on ddf8106 5003 CPU seconds (83.4 minutes) and 20 minutes, 56 % of the landed commit's CPU time. On
+16ae461, which starts the loop decks at fast from cold, it took 5038 CPU seconds (84.0 minutes) and 19 minutes,
+with other simulations sharing the machine; the loop bench at fast took 9.0 minutes there, over the 8 allowed
+for one deck, and the start bench 7.7 to 7.9 minutes against 3.1 to 3.3 in the run of ddf8106. A third of the
+landed commit's CPU time, about 49 minutes, is not reached (ci_time in signoff/pending). What remains is mostly the supply
 bench's 50 ns ceiling over 320 us (7100 time points a run, of which the two windows hold 4000) and the start
 of every transient: the first 20 us, as the supplies ramp and the bias starts after en, take about 1000 time
 points of each run's 2000 in the step bench. Three further cuts were tried:
