@@ -98,6 +98,7 @@ supply-shares: deps ctrl probes $(SHARES)/clavik_top_supplies.spice
 	    echo ".param vdd=3.3 vddd=1.2 ipk=$$( [ $$level = floor ] && echo 0 || echo 20u )"; \
 	    echo ".include $(STDCELL)/spice/sg13g2_stdcell.spice"; \
 	    echo ".include $(CURDIR)/$(SHARES)/clavik_top_supplies.spice"; \
+	    echo ".include $(CURDIR)/cells/clavik_half.spice"; \
 	    echo ".include $(CURDIR)/benches/supply_shares.sp"; \
 	    echo ".end"; } > $(SHARES)/$$level/run.sp; \
 	  (cd $(SHARES)/$$level && ngspice -b run.sp > run.log 2>&1) & \

@@ -6,7 +6,7 @@ vsupply vdd 0 dc {vdd}
 
 * bias pins as the shifters leave them: enabled, trim 000 (legs 0 to 2 on), balance code 128
 xbias vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 vdd
-+ i2p i2n i3p i3n icm ibc ibs ibsp ibe vdd 0 clavik_bias
++ i2p i2n i3p i3n icm ibc ibs ibsp ibe vc vdd 0 clavik_bias
 
 * the other bias outputs into diodes like the blocks that take them
 xload_ibs ibs ibs 0 0 sg13_hv_nmos w=1u l=4u as=0.48p ad=0.48p ps=2.96u pd=2.96u
@@ -23,7 +23,7 @@ vlevel level 0 dc {vdd-level_drop}
 vsense_p level op dc 0
 vsense_n level on dc 0
 
-xdut ap an op on i2p i2n i3p i3n ibc vdd 0 clavik_core
+xdut ap an op on i2p i2n i3p i3n ibc vc 0 clavik_core
 
 .control
 set wr_singlescale

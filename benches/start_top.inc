@@ -7,8 +7,8 @@ xctrl en trim0 trim1 trim2 en_q leg0 leg1 leg2 leg3 leg4 leg5 leg6
 xshift en_q leg0 leg1 leg2 leg3 leg4 leg5 leg6 bal0 bal1 bal2 bal3 bal4 bal5 bal6 bal7
 + en_h th0 th1 th2 th3 th4 th5 th6 bh0 bh1 bh2 bh3 bh4 bh5 bh6 bh7 vddd vdd vss clavik_shift
 xbias en_h th0 th1 th2 th3 th4 th5 th6 bh0 bh1 bh2 bh3 bh4 bh5 bh6 bh7
-+ i2p i2n i3p i3n icm ibc ibs ibsp ibe vdd vss clavik_bias
-xcore ap an op on i2p i2n i3p i3n ibc vdd vss clavik_core
++ i2p i2n i3p i3n icm ibc ibs ibsp ibe vc vdd vss clavik_bias
+xcore ap an op on i2p i2n i3p i3n ibc vc vss clavik_core
 xsub op on outp outn icm ibs vdd vss clavik_sub
 
 * splitter bias inputs, drains on vdd in place of their pmos diodes

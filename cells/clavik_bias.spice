@@ -1,4 +1,4 @@
-.subckt clavik_bias en_h th0 th1 th2 th3 th4 th5 th6 bh0 bh1 bh2 bh3 bh4 bh5 bh6 bh7 i2p i2n i3p i3n icm ibc ibs ibsp ibe vdd vss
+.subckt clavik_bias en_h th0 th1 th2 th3 th4 th5 th6 bh0 bh1 bh2 bh3 bh4 bh5 bh6 bh7 i2p i2n i3p i3n icm ibc ibs ibsp ibe vc vdd vss
 
 * enable inverter
 xp1 enb en_h vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; plain logic inverter
@@ -74,6 +74,9 @@ xp22 pg en_h vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.
 xp23 pt en_h vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; pmos gate clamp
 xp24 dp en_h vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; pmos gate clamp
 xp25 dn en_h vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; pmos gate clamp
+* the subtractor's reference diode alone let icm rise over tens of microseconds, and the outputs kept most of their
+* common-mode current (3.5 uA at slow 10 us after en fell)
+xp26 icm en_h vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; common-mode sources off
 xn15 n1 enb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; nmos gate clamp
 xn16 vb enb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; nmos gate clamp
 xn17 vbn enb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u ; nmos gate clamp
@@ -198,6 +201,16 @@ xp112 ibc pg vdd vdd sg13_hv_pmos w=2.06u l=10u ng=2 as=0.9888p ad=0.9888p ps=6.
 xp114 ibs pg vdd vdd sg13_hv_pmos w=2.06u l=10u ng=2 as=0.9888p ad=0.9888p ps=6.04u pd=6.04u ; core copy, two units 3% wide to land 0.1 ua
 xp116 ibsp pg vdd vdd sg13_hv_pmos w=2.06u l=10u ng=2 as=0.9888p ad=0.9888p ps=6.04u pd=6.04u ; core copy, two units 3% wide to land 0.1 ua
 xp118 ibe pg vdd vdd sg13_hv_pmos w=2.06u l=10u ng=2 as=0.9888p ad=0.9888p ps=6.04u pd=6.04u ; core copy, two units 3% wide to land 0.1 ua
+
+* drain supply of the core
+* The core's follower and cascode drains on vdd moved its output with the supply, so a 1 MHz tone on vdd put
+* 113 nA into the sidebands of a 20 uA peak signal (make supply-shares, tt). They hang from a follower whose gate
+* is vdd through a 16 kHz low-pass instead; the pmos diode charges the gate within the supply ramp.
+xr3 vdd vgf vss rppd w=0.5u l=192.3u b=19 ; 2 mohm, with xc4 a pole at 16 khz
+xc4 vgf vss cap_cmim w=57.7u l=57.7u ; 5 pf
+xp33 vgf vgf vdd vdd sg13_hv_pmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u ; off once vgf is within a threshold of vdd
+xn312 vdd vgf vc vss sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; follower, carries the core's follower and cascode currents
+xw13 vc vss cparasitic c=20f
 
 * common-mode reference
 xp120 c5 pg vdd vdd sg13_hv_pmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u ; feeds q5 at 50 na

@@ -20,6 +20,9 @@ xmoff vh en_h vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1
 xmofc cf en_h vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ keeps the floor attack off
 xmofp dtp en_h vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ excess and attack off
 xmofn dtn en_h vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ excess and attack off
+* vq is pulled up as well: left to its diodes it rose over hundreds of microseconds, and meanwhile the clamps
+* conducted from the pulled-up comparison nodes to vss (38 uA at slow just after en fell, 15 uA 100 us later)
+xmofq vq en_h vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ clamps off with their sources at vdd
 
 * hold node
 xch vdd vh cap_cmim w=63u l=63u $ 6 pf

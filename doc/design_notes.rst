@@ -21,7 +21,9 @@ clavik_bias
    and i2n), so I2/I3 does not follow the trim. Both steering gates of every bit swing between vss and a quiet
    rail vq (three NMOS diodes at one 50 nA core copy, about 2 V, held by 0.6 pF), so each half sees the same gate
    drive at every code and neither sees the supply through a gate. I_cm/10 comes from nine PTAT copies and a
-   VBE/R loop over 1.1 Mohm of rppd.
+   VBE/R loop over 1.1 Mohm of rppd. The core's follower and cascode drains take their supply (vc) from an NMOS
+   follower whose gate is vdd through 2 Mohm of rppd and 5 pF, a pole at 16 kHz, so the supply does not reach
+   them at 1 MHz. A small PMOS diode charges that gate during the supply ramp.
 
 clavik_shift
    Each line has an lv inverter on vddd and an hv latch with NMOS set and reset inputs and weak cross-coupled
@@ -48,7 +50,8 @@ clavik_env
    of the output and sense devices. A quarter of each excess less a threshold of about 6 nA, scaled by 1/8 in an
    NMOS mirror, charges it, and about 0.2 nA releases it (25 uA to 9 uA in 3 ms). The floor comparator takes one
    output unit against iref/25 through a PMOS attack diode. Each I_b output is one device of five units. en_h
-   low pulls the hold node, the floor node and both comparison nodes to vdd, which turns every output off.
+   low pulls the hold node, the floor node, both comparison nodes and the clamps' bias node vq to vdd, which turns
+   every output and clamp off.
 
 clavik_half and clavik_core
    Each half is the lossy log-domain integrator with Q1 to Q4 made of four separate unit npn13G2 each. Q1 and Q4
@@ -317,6 +320,32 @@ Design failures
 
 Each entry gives what failed, its cause and the fix.
 
+Supply current that decayed over hundreds of microseconds after en fell (schematic).
+   A whole channel at slow with the current of each block's supply pin saved (en rising at 10 us and falling at
+   100 us, no input) drew 38 uA in clavik_env just after en fell, still 15 uA 100 us later, and 17.5 uA in
+   clavik_sub, 3.5 uA after 10 us. In the detector, en_h low pulls the comparison nodes dtp and dtn to vdd, but
+   the clamps' bias node vq was left to its PMOS diodes, which charged it over hundreds of microseconds, and
+   until then the clamps conducted from the pulled-up nodes to vss. In the subtractor, icm rose only through its
+   reference diode as the bias's sink turned off, so the common-mode sources kept most of their current. A PMOS
+   switch now pulls vq to vdd in clavik_env and another pulls icm to vdd in clavik_bias, both on en_h low. The
+   idle bench gives 0.100, 0.088 and 0.458 uA 20 us after en falls at tt, slow and fast (row power_down of the
+   project's own, at most 1 uA; `signoff sim signoff/clavik.toml idle --corner tt,slow,fast`), and its idle
+   figure is unchanged (32.463 uA at tt).
+
+Sidebands of the supply tone on the signal (schematic core, tt, no mismatch).
+   With the supply figure counting the sidebands, the channel gives about 159 nA at 20 uA peak, and the tone on
+   one block's pin at a time (`make supply-shares`, the same measure) gives 112.6 nA from clavik_core, 68.9 nA
+   from clavik_sub, 32.6 nA from clavik_bias and under 3 nA from each other block, 197 nA with the tone on every
+   pin, and under 1.1 nA from any block at the floor. The core's only connections to vdd are the drains of the
+   follower MF and the cascode MC2 of each half, and with those drains fed from an NMOS follower whose gate sat at
+   an ideal 2.9 V the core's share fell to 0.51 nA, so the supply reaches Q4's current through them. The core is
+   drawn, so the cure stays outside it: clavik_bias feeds the core's supply pin (vc) from a follower whose gate is
+   vdd through 2 Mohm and 5 pF. In the same deck an RC of 4 Mohm and 4 pF gave 1.12 nA. The supply bench at tt
+   without mismatch now gives 72.4 nA against 158.9 nA, the gain -0.015 dB, THD -55.20 dB at slow and
+   collector_startup 1.053 V at slow. What remains comes through clavik_sub and clavik_bias and is not traced; in
+   the subtractor the input diodes make op and on follow vdd, and the core's output cascodes MC4 reach Y through
+   their gate-drain capacitance, which is one candidate. supply_tone stays listed.
+
 Q3 collector-emitter voltage of 1.5 V (schematic).
    With Q3's collector tied to Y, the collector sat a VBE plus a gate-source voltage above X. An NMOS diode as
    wide as the follower now feeds the collector from Y, which leaves Q3 at about one VBE.
@@ -502,10 +531,8 @@ Open points
   edge.
 - The balance calibration is not built, so the step and supply rows with mismatch carry the halves' raw
   mismatch.
-- With en low the supply current falls slowly: 50 us after en fell the whole-channel start bench of 14c3012
-  still read 2.7 uA at tt and 18.2 uA at slow. The start bench without the splitter and the detector reads
-  0.29, 0.25 and 0.38 uA at tt, slow and fast 40 to 50 us after en falls (sign-off run of ddf8106), so the
-  current that decays flows in one of those two blocks. The node that holds it is not found yet.
+- The supply tone still reaches the signal through clavik_sub and clavik_bias (Sidebands of the supply tone on
+  the signal), and the time step stop that the pace source works round is not found (Simulation cost).
 
 Simulation cost
 ---------------
@@ -639,10 +666,11 @@ time. The landed commit's run shared the machine with other simulations.
      - 187 min
      - 76 min
 
-At fast the loop decks that started from the swept operating point still fell back to gmin stepping and took
-2.6 times as long as a cold start (45 against 17 s for one deck), so once one deck has stepped the loop bench
-starts every remaining deck at that corner from cold; at tt and slow the start from the operating point
-converges at once (3 to 4 s a deck).
+At fast the loop decks that started from the operating point still fell back to gmin stepping and took 2.6
+times as long as a cold start (45 against 17 s for one deck). The first deck at a corner therefore decides:
+where it steps, every other deck at that corner starts from cold, and at tt and slow the start from the
+operating point converges at once (3 to 4 s a deck). The other decks run two at a time, each in its own
+single-threaded ngspice process, so the bench's wall time at fast is about half its CPU time.
 
 The whole of `.ci/run` on b5f98a2 took 8871 CPU seconds (147.9 minutes) and 36 minutes of wall time on 8
 cores, and on ddf8106 5003 CPU seconds (83.4 minutes) and 20 minutes, 56 % of the landed commit's CPU time. On

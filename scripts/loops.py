@@ -4,13 +4,14 @@
 Each loop is broken at one device terminal of a copy of the netlist that signoff hands over, where a series voltage
 source and a current source inject in turn (Middlebrook). The rest of the channel stays as it is, in its bench.
 Each input's operating point is found once, on the unbroken channel, and starts every loop deck at that input;
-at a corner where a deck from it still falls back to gmin stepping, the remaining decks start from cold.
+at a corner where the first deck from it still falls back to gmin stepping, the other decks start from cold.
 """
 
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -221,25 +222,44 @@ def run_loop(folder, header, netlist, loop, label, current, start):
     return column(voltages, "frequency"), loop_gain, stepped
 
 
+# decks at once after the first, each one single-threaded ngspice process
+JOBS = 2
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    cases = [(loop, label, current) for label, current in INPUTS.items() for loop in LOOPS]
+
+    # the first deck shows whether a start from the operating point converges at this corner; where it still ends
+    # in gmin stepping (at 105 C it took 2.6 times as long as a cold start), every other deck starts from cold
+    loop, label, current = cases[0]
+    starts = {label: operating_point(folder, header, netlist, label, current)}
+    first = run_loop(folder, header, netlist, loop, label, current, starts[label])
+    from_op = not first[2]
+    if from_op:
+        for other, value in INPUTS.items():
+            if other not in starts:
+                starts[other] = operating_point(folder, header, netlist, other, value)
+
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = [pool.submit(run_loop, folder, header, netlist, loop, label, current,
+                               starts[label] if from_op else None) for loop, label, current in cases[1:]]
+        try:
+            results = [first] + [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+
     margins, peaks = {}, {}
-    from_op = True
-    for label, current in INPUTS.items():
-        start = operating_point(folder, header, netlist, label, current) if from_op else None
-        for loop in LOOPS:
-            frequency, loop_gain, stepped = run_loop(folder, header, netlist, loop, label, current, start)
-            # where a deck from the operating point still ends in gmin stepping (at 105 C it took 2.6 times as
-            # long as a cold start), every remaining deck at this corner starts from cold
-            if stepped and start is not None:
-                start, from_op = None, False
-            key = f"{loop[0]}_{label}"
-            # a loop whose gain stays below 1 at every frequency is stable whatever its phase, and has no margin
-            if np.max(np.abs(loop_gain)) < 1:
-                peaks[key] = 20 * np.log10(np.max(np.abs(loop_gain)))
-            else:
-                margins[key] = phase_margin(frequency, loop_gain)
+    for (loop, label, _), (frequency, loop_gain, _) in zip(cases, results):
+        key = f"{loop[0]}_{label}"
+        # a loop whose gain stays below 1 at every frequency is stable whatever its phase, and has no margin
+        if np.max(np.abs(loop_gain)) < 1:
+            peaks[key] = 20 * np.log10(np.max(np.abs(loop_gain)))
+        else:
+            margins[key] = phase_margin(frequency, loop_gain)
     for key, value in peaks.items():
         print(f"peak_{key}_db = {value:.4g}")
     for key, value in margins.items():

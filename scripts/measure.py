@@ -23,6 +23,9 @@ STARTED_UA = 10.0
 CHANNEL_WINDOW = (200e-6, 300e-6)
 # five signal periods, 100 us after the signal starts
 THD_WINDOW = (150e-6, 650e-6)
+# the idle current has settled by 160 us after en rises at 10 us; en falls at 300 us
+IDLE_WINDOW = (200e-6, 300e-6)
+EN_FALLS = 300e-6
 HALF_PROBES = PROBES.parent / "half_probes.inc"
 START_CASES = ("vdd_first_1us", "vddd_first_1us", "vdd_first_100us", "vddd_first_100us", "vdd_first_1ms",
                "vddd_first_1ms", "vddd_absent", "en_edges")
@@ -130,22 +133,26 @@ SHARE_BLOCKS = ("bias", "shift", "split", "env", "core", "sub", "all")
 
 
 def supply_shares(folder):
-    """Output tone with the supply tone on one block's pin alone, at the floor and at 20 uA peak."""
+    """Output tone and its sidebands with the supply tone on one block's pin alone, at the floor and at 20 uA
+    peak."""
     figures = {}
     for level in ("floor", "signal"):
         for block in SHARE_BLOCKS:
             table = read_table(folder / level / f"shares_{block}.dat")
-            figures[f"{block}_{level}_na"] = 1e9 * tone_rms(column(table, "time"), differential(table), TONE,
-                                                            100e-6, 200e-6)
+            figures[f"{block}_{level}_na"] = 1e9 * band_rms(column(table, "time"), differential(table), TONE,
+                                                            SIGNAL, 100e-6, 200e-6)
     return figures
 
 
 def idle(folder):
+    """Mean supply current of vdd and vddd with en high and settled, and 20 us after en falls."""
     table = read_table(folder / "idle.dat")
     time = column(table, "time")
-    vdd = -mean(time, column(table, "i(vsupply)"), 300e-6, 400e-6)
-    vddd = -mean(time, column(table, "i(vlogic)"), 300e-6, 400e-6)
-    return {"vdd_ua": vdd * 1e6, "vddd_ua": vddd * 1e6, "supply_ua": (vdd + vddd) * 1e6}
+    total = column(table, "i(vsupply)") + column(table, "i(vlogic)")
+    vdd = -mean(time, column(table, "i(vsupply)"), *IDLE_WINDOW)
+    vddd = -mean(time, column(table, "i(vlogic)"), *IDLE_WINDOW)
+    off = -mean(time, total, EN_FALLS + 19e-6, EN_FALLS + 21e-6)
+    return {"vdd_ua": vdd * 1e6, "vddd_ua": vddd * 1e6, "supply_ua": (vdd + vddd) * 1e6, "off_ua": off * 1e6}
 
 
 def supply_current_ua(table, start, stop):

@@ -107,6 +107,43 @@ def test_supply_bench_fails_on_missing_or_short_table(tmp_path):
     assert result.returncode != 0 and "output_rms_na" not in result.stdout
 
 
+def write_idle_table(folder, on_vdd, on_vddd, off_vdd, decay):
+    """Supply currents as ngspice gives them (negative out of the sources): on until en falls at 300 us, then
+    falling to off_vdd with the time constant decay, vddd dropping to 10 nA."""
+    time = np.linspace(0.0, 330e-6, 3301)
+    after = np.clip(time - 300e-6, 0.0, None)
+    falling = time >= 300e-6
+    vdd = np.where(falling, off_vdd + (on_vdd - off_vdd) * np.exp(-after / decay), on_vdd)
+    vddd = np.where(falling, 10e-9, on_vddd)
+    rows = "\n".join(f"{t:.9e} {-a:.9e} {-b:.9e}" for t, a, b in zip(time, vdd, vddd))
+    write(folder / "idle.dat", f"time i(vsupply) i(vlogic)\n{rows}\n")
+
+
+def run_idle_script(folder):
+    return subprocess.run([sys.executable, str(Path(__file__).resolve().parent.parent / "scripts" / "measure.py"),
+                           "idle"], capture_output=True, text=True, env=os.environ | {"SIGNOFF_DIR": str(folder)})
+
+
+def test_idle_bench_sums_both_supplies_on_and_20_us_after_en_falls(tmp_path):
+    for on_vdd, on_vddd, decay in ((30e-6, 0.2e-6, 2e-6), (1e-6, 5e-6, 20e-6)):
+        write_idle_table(tmp_path, on_vdd, on_vddd, 0.3e-6, decay)
+        result = run_idle_script(tmp_path)
+        assert result.returncode == 0, result.stderr
+        figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+        assert figures["supply_ua"] == pytest.approx((on_vdd + on_vddd) * 1e6, rel=1e-3)
+        assert figures["vdd_ua"] == pytest.approx(on_vdd * 1e6, rel=1e-3)
+        off = 0.3e-6 + (on_vdd - 0.3e-6) * math.exp(-20e-6 / decay) + 10e-9
+        assert figures["off_ua"] == pytest.approx(off * 1e6, rel=0.02)
+
+
+def test_idle_bench_fails_on_missing_or_short_table(tmp_path):
+    result = run_idle_script(tmp_path)
+    assert result.returncode != 0 and "off_ua" not in result.stdout
+    write(tmp_path / "idle.dat", "time i(vsupply) i(vlogic)\n0 -1e-6 0\n100e-6 -1e-6 0\n200e-6 -1e-6 0\n")
+    result = run_idle_script(tmp_path)
+    assert result.returncode != 0 and "off_ua" not in result.stdout
+
+
 def test_corner_frequency_of_first_order_responses():
     frequency = np.logspace(3, 7, 161)
     for corner in (100e3, 50e3):
