@@ -20,6 +20,17 @@ def uneven_time(stop, count=20000, seed=3):
     return np.concatenate([[0.0], np.cumsum(steps)]) * stop / np.sum(steps)
 
 
+def run_measure(folder, bench):
+    """measure.py for one bench on the tables in folder."""
+    script = Path(__file__).resolve().parent.parent / "scripts" / "measure.py"
+    return subprocess.run([sys.executable, str(script), bench], capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
+
+
+def printed(result):
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
 def test_gain_of_a_known_pair_in_both_orders():
     time = uneven_time(1e-3)
     small, large = sine(time, 1e-6, 10e3), sine(time, 2e-6, 10e3, 0.3)
@@ -80,31 +91,17 @@ def write_supply_table(folder, floor, signal):
     write(folder / "supply.dat", f"time i(vinput) time i(vsense_p) time i(vsense_n)\n{rows}\n")
 
 
-def run_supply_script(folder):
-    return subprocess.run([sys.executable, str(Path(__file__).resolve().parent.parent / "scripts" / "measure.py"),
-                           "supply"], capture_output=True, text=True, env=os.environ | {"SIGNOFF_DIR": str(folder)})
-
-
 def test_supply_bench_takes_the_worse_window_in_both_orders(tmp_path):
     for floor, sideband in ((5e-9, 2e-9), (1e-9, 20e-9)):
         write_supply_table(tmp_path, floor, sideband)
-        result = run_supply_script(tmp_path)
+        result = run_measure(tmp_path, "supply")
         assert result.returncode == 0, result.stderr
-        figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+        figures = printed(result)
         signal = math.sqrt(floor ** 2 + sideband ** 2) * 1e9
         assert figures["floor_rms_na"] == pytest.approx(floor * 1e9, rel=0.02)
         assert figures["signal_rms_na"] == pytest.approx(signal, rel=0.02)
         assert figures["signal_line_na"] == pytest.approx(floor * 1e9, rel=0.02)
         assert figures["output_rms_na"] == pytest.approx(max(floor * 1e9, signal), rel=0.02)
-
-
-def test_supply_bench_fails_on_missing_or_short_table(tmp_path):
-    result = run_supply_script(tmp_path)
-    assert result.returncode != 0 and "output_rms_na" not in result.stdout
-    write(tmp_path / "supply.dat", "time i(vinput) time i(vsense_p) time i(vsense_n)\n0 0 0 0 0 0\n1e-4 0 1e-4 1 1e-4 1\n"
-          "2e-4 0 2e-4 2 2e-4 2\n")
-    result = run_supply_script(tmp_path)
-    assert result.returncode != 0 and "output_rms_na" not in result.stdout
 
 
 def write_idle_table(folder, on_vdd, on_vddd, off_vdd, decay):
@@ -119,29 +116,16 @@ def write_idle_table(folder, on_vdd, on_vddd, off_vdd, decay):
     write(folder / "idle.dat", f"time i(vsupply) i(vlogic)\n{rows}\n")
 
 
-def run_idle_script(folder):
-    return subprocess.run([sys.executable, str(Path(__file__).resolve().parent.parent / "scripts" / "measure.py"),
-                           "idle"], capture_output=True, text=True, env=os.environ | {"SIGNOFF_DIR": str(folder)})
-
-
 def test_idle_bench_sums_both_supplies_on_and_20_us_after_en_falls(tmp_path):
     for on_vdd, on_vddd, decay in ((30e-6, 0.2e-6, 2e-6), (1e-6, 5e-6, 20e-6)):
         write_idle_table(tmp_path, on_vdd, on_vddd, 0.3e-6, decay)
-        result = run_idle_script(tmp_path)
+        result = run_measure(tmp_path, "idle")
         assert result.returncode == 0, result.stderr
-        figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+        figures = printed(result)
         assert figures["supply_ua"] == pytest.approx((on_vdd + on_vddd) * 1e6, rel=1e-3)
         assert figures["vdd_ua"] == pytest.approx(on_vdd * 1e6, rel=1e-3)
         off = 0.3e-6 + (on_vdd - 0.3e-6) * math.exp(-20e-6 / decay) + 10e-9
         assert figures["off_ua"] == pytest.approx(off * 1e6, rel=0.02)
-
-
-def test_idle_bench_fails_on_missing_or_short_table(tmp_path):
-    result = run_idle_script(tmp_path)
-    assert result.returncode != 0 and "off_ua" not in result.stdout
-    write(tmp_path / "idle.dat", "time i(vsupply) i(vlogic)\n0 -1e-6 0\n100e-6 -1e-6 0\n200e-6 -1e-6 0\n")
-    result = run_idle_script(tmp_path)
-    assert result.returncode != 0 and "off_ua" not in result.stdout
 
 
 def test_corner_frequency_of_first_order_responses():
@@ -271,10 +255,6 @@ def test_middlebrook_recovers_a_known_loop_with_loading():
         measure.middlebrook(voltage_x, np.zeros_like(voltage_y), current_z)
 
 
-def run_core_bench_script(folder):
-    script = Path(__file__).resolve().parent.parent / "scripts" / "measure.py"
-    return subprocess.run([sys.executable, str(script), "core"], capture_output=True, text=True,
-                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
 
 
 def write_core_table(folder, corner, gain):
@@ -287,19 +267,25 @@ def write_core_table(folder, corner, gain):
 def test_core_bench_prints_the_corner_of_a_known_response(tmp_path):
     for corner in (90e3, 45e3):
         write_core_table(tmp_path, corner, 2.0)
-        result = run_core_bench_script(tmp_path)
+        result = run_measure(tmp_path, "core")
         assert result.returncode == 0, result.stderr
-        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-        assert float(figures["f3db_khz"]) == pytest.approx(corner / 1e3, rel=0.01)
-        assert float(figures["dc_gain_db"]) == pytest.approx(20 * math.log10(2.0), abs=0.01)
+        figures = printed(result)
+        assert figures["f3db_khz"] == pytest.approx(corner / 1e3, rel=0.01)
+        assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(2.0), abs=0.01)
 
 
-def test_core_bench_fails_on_missing_or_garbled_table(tmp_path):
-    result = run_core_bench_script(tmp_path)
-    assert result.returncode != 0 and "f3db_khz" not in result.stdout
-    write(tmp_path / "core.dat", "frequency re_out im_out\n1e3 1.0 nan\n2e3 0.5 0.1\n")
-    result = run_core_bench_script(tmp_path)
-    assert result.returncode != 0 and "f3db_khz" not in result.stdout
+@pytest.mark.parametrize("bench, file, bad", [
+    ("supply", "supply.dat", "time i(vinput) time i(vsense_p) time i(vsense_n)\n0 0 0 0 0 0\n1e-4 0 1e-4 1 1e-4 1\n"
+                             "2e-4 0 2e-4 2 2e-4 2\n"),
+    ("idle", "idle.dat", "time i(vsupply) i(vlogic)\n0 -1e-6 0\n100e-6 -1e-6 0\n200e-6 -1e-6 0\n"),
+    ("core", "core.dat", "frequency re_out im_out\n1e3 1.0 nan\n2e3 0.5 0.1\n"),
+])
+def test_bench_fails_on_a_missing_short_or_garbled_table(tmp_path, bench, file, bad):
+    result = run_measure(tmp_path, bench)
+    assert result.returncode != 0 and " = " not in result.stdout
+    write(tmp_path / file, bad)
+    result = run_measure(tmp_path, bench)
+    assert result.returncode != 0 and " = " not in result.stdout
 
 
 def q1_table(positive, negative, units=("x75", "x76")):
