@@ -26,11 +26,14 @@ cells/clavik_ctrl.spice: build/ctrl/clavik_ctrl.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< --top clavik_ctrl --kit $(STDCELL)/spice/sg13g2_stdcell.spice \
 	  --source rtl/clavik_ctrl.sv -o $@
 
-# time points after the rising edge of en, for the transient benches
-pace: benches/pace.inc
+# time points after the rising edge of en, for the transient benches, and over the channel benches' supply ramps
+pace: benches/pace.inc benches/ramp_pace.inc
 
 benches/pace.inc: scripts/pace.py
 	$(PYTHON) scripts/pace.py -o $@
+
+benches/ramp_pace.inc: scripts/pace.py
+	$(PYTHON) scripts/pace.py --ramp -o $@
 
 # collector and emitter probes of every npn13G2, and the input units of the halves as extracted, for the benches
 probes: benches/npn_probes.inc benches/half_probes.inc

@@ -15,6 +15,7 @@ vlogic vddd 0 dc {vddd} pwl(0 {vddd_start} {tvddd} {vddd_start} {tvddd+ramp} {vd
 * enable and trim through the kit's buffers on vddd
 ven en_drive 0 dc {en_dc} pwl(0 0 {ten} 0 {ten+2n} {vddd} {toff} {vddd} {toff+2n} 0 {ton2} 0 {ton2+2n} {vddd})
 .include pace.inc
+.include ramp_pace.inc
 xen_buffer en en_drive vddd 0 sg13g2_buf_2
 vtrim0 trim0_drive 0 dc {trim0_level}
 vtrim1 trim1_drive 0 dc {trim1_level}

@@ -12,16 +12,16 @@ xcore ap an op on i2p i2n i3p i3n ibc vc vss clavik_core
 xsub op on outp outn icm ibs vdd vss clavik_sub
 
 * splitter bias inputs, drains on vdd in place of their pmos diodes
-xmb0 ibsp ibsp vss vss sg13_hv_nmos w=2u l=4u as=0.96p ad=0.96p ps=5.92u pd=5.92u
-xmb1 vdd ibsp vss vss sg13_hv_nmos w=2u l=4u as=0.96p ad=0.96p ps=5.92u pd=5.92u
-xmb2 vdd ibsp vss vss sg13_hv_nmos w=0.5u l=4u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+xmb0 ibsp ibsp vss vss sg13_hv_nmos w=2u l=4u as=0.96p ad=0.96p ps=5.92u pd=5.92u $ xmb0 of clavik_split
+xmb1 vdd ibsp vss vss sg13_hv_nmos w=2u l=4u as=0.96p ad=0.96p ps=5.92u pd=5.92u $ xmb1 of clavik_split
+xmb2 vdd ibsp vss vss sg13_hv_nmos w=0.5u l=4u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ xmb2 of clavik_split
 
 * detector bias inputs and power-down gates
-xme0 ibe ibe vss vss sg13_hv_nmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xme1 vdd ibe vss vss sg13_hv_nmos w=0.5u l=16u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xmq0 vdd ibe vss vss sg13_hv_nmos w=1.5u l=16u as=0.72p ad=0.72p ps=3.96u pd=3.96u
-xmth vdd ibe vss vss sg13_hv_nmos w=0.5u l=16u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xmoff vdd en_h vdd vdd sg13_hv_pmos w=2u l=0.5u ng=4 as=0.96p ad=0.96p ps=7.84u pd=7.84u
+xme0 ibe ibe vss vss sg13_hv_nmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ xme0 of clavik_env
+xme1 vdd ibe vss vss sg13_hv_nmos w=0.5u l=16u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ xme1 of clavik_env
+xmq0 vdd ibe vss vss sg13_hv_nmos w=1.5u l=16u as=0.72p ad=0.72p ps=3.96u pd=3.96u $ xmq0 of clavik_env
+xmth vdd ibe vss vss sg13_hv_nmos w=0.5u l=16u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ xmth of clavik_env
+xmoff vdd en_h vdd vdd sg13_hv_pmos w=2u l=0.5u ng=4 as=0.96p ad=0.96p ps=7.84u pd=7.84u $ gates of four of the five power-down switches of clavik_env
 
 * wire loads as in the channel
 xwire_ap ap vss cparasitic c=15f

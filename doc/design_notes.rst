@@ -342,9 +342,22 @@ Sidebands of the supply tone on the signal (schematic core, tt, no mismatch).
    drawn, so the cure stays outside it: clavik_bias feeds the core's supply pin (vc) from a follower whose gate is
    vdd through 2 Mohm and 5 pF. In the same deck an RC of 4 Mohm and 4 pF gave 1.12 nA. The supply bench at tt
    without mismatch now gives 72.4 nA against 158.9 nA, the gain -0.015 dB, THD -55.20 dB at slow and
-   collector_startup 1.053 V at slow. What remains comes through clavik_sub and clavik_bias and is not traced; in
-   the subtractor the input diodes make op and on follow vdd, and the core's output cascodes MC4 reach Y through
-   their gate-drain capacitance, which is one candidate. supply_tone stays listed.
+   collector_startup 1.053 V at slow. The crest step at tt rose from 1354 to 1511 nA with the drains on vc, and
+   2 pF more on vc gave 1534 nA, so the rise is not vc sagging under the step; its cause is not traced, and the
+   row was already missed by the detector's attack (excess_speed). What remains of the tone comes through
+   clavik_sub and clavik_bias. For the subtractor's share one candidate was the core's output cascodes MC4, whose
+   drains follow vdd through the subtractor's input diodes and reach Y through their gate-drain capacitance:
+   1 pF more on each I2 node halved the share (68.8 to 33.7 nA) but the 1 MHz ripple on Y only fell from 0.39 to
+   0.20 mV, so most of it comes another way, and the capacitors were not kept. supply_tone stays listed.
+
+Step samples at slow stopped during the supply ramp (schematic, sign-off run of af23b36).
+   With the power-down switches and the core's drain supply added, step samples 2 and 4 at slow stopped 2.6 us
+   into the run, as vddd ramped, with a time step too small in Q1 of the PTAT core. Without the drain supply
+   sample 2 still stopped, and without its PMOS diode samples 2 and 5 did. Every device added to a block draws
+   its own mismatch sample and moves the draws of the devices after it, so each change gives other samples, and
+   the step figures of af23b36 and later are not comparable sample by sample with those of earlier commits. The
+   pace source now also forces a time point every 50 ns over the first 4 us, where the supplies ramp, and the
+   five samples at slow then ran through (`signoff sim signoff/clavik.toml step --corner slow`).
 
 Q3 collector-emitter voltage of 1.5 V (schematic).
    With Q3's collector tied to Y, the collector sat a VBE plus a gate-source voltage above X. An NMOS diode as

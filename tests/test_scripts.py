@@ -201,7 +201,7 @@ def test_pace_gives_a_corner_every_50_ns_for_5_us_after_en():
     assert all(len(line) <= 110 for line in pace.pace_lines())
 
 
-def test_pace_covers_the_supply_ramps_from_zero():
+def test_ramp_pace_covers_the_supply_ramps_from_zero():
     text = " ".join(line.lstrip("+ ") for line in pace.pace_lines(count=80, name="ramp_pace", delay="0"))
     assert text.startswith("vramp_pace ramp_pace 0 pwl(0 0 50n 1 100n 0 ") and text.endswith(") td=0")
     words = text[text.index("(") + 1:text.index(")")].split()
