@@ -81,12 +81,13 @@ extracted netlist of clavik_core. Nothing else is changed in it.
 Figures of the sign-off run
 ---------------------------
 
-The sign-off run of commit ddf8106 in a fresh clone (`bash .ci/run`, which runs `signoff run
+The sign-off run of commit c88639e in a fresh clone (`bash .ci/run`, which runs `signoff run
 signoff/clavik.toml`) gave the figures below. clavik_core is extracted in every run, and the other blocks are
 schematics with estimated wire loads. signoff's own table marks every row as schematic, although the core in
 these runs is the extracted netlist that signoff/clavik.toml names (the half probes name its renumbered
 devices). The start bench simulates the bias generator, the shifters, the standard-cell logic, the core and the
-subtractor, with the splitter's and the detector's bias inputs as loads (Simulation cost).
+subtractor, with the splitter's and the detector's bias inputs as loads (Simulation cost). The mismatch samples
+are other draws than those of commits before af23b36 (Step samples at slow stopped during the supply ramp).
 
 .. list-table::
    :header-rows: 1
@@ -95,34 +96,37 @@ subtractor, with the splitter's and the detector's bias inputs as loads (Simulat
      - tt
      - Range over the corners and samples
    * - channel gain_db
-     - -0.014 dB
-     - -0.084 to 0.055 dB
+     - -0.015 dB
+     - -0.086 to 0.055 dB
    * - ac f3db_khz
-     - 97.3 kHz
-     - 80.4 to 119.5 kHz
+     - 97.2 kHz
+     - 80.3 to 119.4 kHz
    * - thd thd_db
-     - -56.7 dB
-     - -55.3 to -58.2 dB
+     - -56.6 dB
+     - -55.2 to -58.1 dB
    * - thd vce_max_v
-     - 0.981 V
+     - 0.983 V
      - 0.876 to 1.044 V
    * - noise input_rms_na
      - 0.562 nA
      - 0.531 to 0.609 nA
    * - step error_na, five samples a corner
-     - 2104 to 3123 nA
-     - 2036 to 3145 nA
+     - 656 to 3477 nA
+     - 618 to 3576 nA
    * - step_crest error_na
-     - 1354 nA
+     - 1511 nA
      - tt only
    * - supply output_rms_na, five samples a corner
-     - 145 to 169 nA (0.84 to 1.50 nA at the floor)
-     - 102 to 194 nA (0.52 to 1.65 nA at the floor)
+     - 67 to 79 nA (0.28 to 1.44 nA at the floor)
+     - 47 to 95 nA
    * - idle supply_ua
      - 32.5 uA
      - tt only
+   * - idle off_ua, 20 us after en falls
+     - 0.101 uA
+     - 0.088 to 0.458 uA
    * - trim gain_db at c = -4 and +3
-     - 0.002 and -0.039 dB
+     - 0.001 and -0.040 dB
      - tt only
    * - start failures, vce_max_v
      - 0, 1.002 V
@@ -131,8 +135,8 @@ subtractor, with the splitter's and the detector's bias inputs as loads (Simulat
      - 51.7 deg
      - 50.9 to 52.2 deg
 
-The supply figure counts every component within three signal frequencies of 1 MHz (Supply tone and its
-sidebands), so it is not comparable with the 1 MHz line alone that earlier runs gave.
+The supply figure counts every component within three signal frequencies of 1 MHz (Sidebands of the supply tone on
+the signal), so it is not comparable with the 1 MHz line alone that earlier runs gave.
 
 
 Records outside the sign-off run
@@ -357,7 +361,10 @@ Step samples at slow stopped during the supply ramp (schematic, sign-off run of 
    its own mismatch sample and moves the draws of the devices after it, so each change gives other samples, and
    the step figures of af23b36 and later are not comparable sample by sample with those of earlier commits. The
    pace source now also forces a time point every 50 ns over the first 4 us, where the supplies ramp, and the
-   five samples at slow then ran through (`signoff sim signoff/clavik.toml step --corner slow`).
+   five samples at slow then ran through (`signoff sim signoff/clavik.toml step --corner slow`). In the start
+   bench, whose supplies ramp later, the same time points only moved its time steps, and its case without vddd
+   stopped at slow at 1.011 ms with a time step too small in Q1 (sign-off run of 07c2d81), so the channel benches'
+   fixture carries them (benches/ramp_pace.inc) and the start bench does not.
 
 Q3 collector-emitter voltage of 1.5 V (schematic).
    With Q3's collector tied to Y, the collector sat a VBE plus a gate-source voltage above X. An NMOS diode as
@@ -583,7 +590,7 @@ to what each figure needs, with the corners and samples that the limits name lef
        the bias inputs of the splitter and the detector as loads
    * - every transient
      - a time point forced every 10 ns for 5 us after en rises (benches/pace.inc)
-     - every 50 ns
+     - every 50 ns, and in the channel benches also every 50 ns over the first 4 us (benches/ramp_pace.inc)
 
 The splitter and the detector take no part in the start-up of the bias, so the start bench leaves them out
 except for the devices that load the bias lines. The core stays whole, since its collectors are held by
@@ -690,7 +697,11 @@ cores, and on ddf8106 5003 CPU seconds (83.4 minutes) and 20 minutes, 56 % of th
 16ae461, which starts the loop decks at fast from cold, it took 5038 CPU seconds (84.0 minutes) and 19 minutes,
 with other simulations sharing the machine; the loop bench at fast took 9.0 minutes there, over the 8 allowed
 for one deck, and the start bench 7.7 to 7.9 minutes against 3.1 to 3.3 in the run of ddf8106. A third of the
-landed commit's CPU time, about 49 minutes, is not reached (ci_time in signoff/pending). What remains is mostly the supply
+landed commit's CPU time, about 49 minutes, is not reached (ci_time in signoff/pending). On c88639e, with the
+power-down switches, the core's drain supply, the idle bench at every corner and the loop decks two at a time,
+`.ci/run` took 5338 CPU seconds (89.0 minutes) and 15 minutes with the machine to itself. There the loop bench
+took 1.5, 1.7 and 4.8 minutes at tt, slow and fast, and the start bench 6.8, 7.0 and 6.7 minutes with every
+core busy, the longest decks of the run. What remains is mostly the supply
 bench's 50 ns ceiling over 320 us (7100 time points a run, of which the two windows hold 4000) and the start
 of every transient: the first 20 us, as the supplies ramp and the bias starts after en, take about 1000 time
 points of each run's 2000 in the step bench. Three further cuts were tried:

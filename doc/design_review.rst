@@ -175,17 +175,18 @@ and the revised budgets were reviewed by hand, which gave the findings 29 to 33.
      - A vddd detector whose trip holds above every latch set point, and the stop mended in the circuit; then
        the pace source removed or kept with its cause.
      - start bench at tt, slow and fast
-     - Run on ddf8106 and 16ae461: the start bench without the splitter and the detector runs every case at
-       every corner (0 failures, 0.915 to 1.053 V). The cause is not found: a ceiling of 500 ns or 1 us still
-       stops in Q1, and without the pace source four of 18 start-ups at slow stop. The pace source stays, at
-       50 ns, and its comment says what was seen (design notes, Simulation cost).
+     - Run on c88639e: the start bench without the splitter and the detector runs every case at every corner
+       (0 failures, 0.915 to 1.053 V). The cause is not found: a ceiling of 500 ns or 1 us still stops in Q1,
+       without the pace source four of 18 start-ups at slow stop, and step samples at slow also stopped as
+       vddd ramped. The pace sources stay, at 50 ns after en and over the channel benches' supply ramps, and
+       their comments say what was seen (design notes, Simulation cost and Design failures).
    * - 22
      - 50 us after en falls 18.2 uA flows at slow and 2.7 uA at tt.
      - Major
      - Find the node and mend it; print the supply current 20 us after en falls at every corner, held to 1 uA.
      - idle bench, off_ua at every corner (row power_down of the project's own)
-     - Fixed: the detector's clamp bias vq and the subtractor's icm are pulled to vdd with en low. Run with
-       `signoff sim` at tt, slow and fast: 0.100, 0.088 and 0.458 uA (design notes).
+     - Fixed: the detector's clamp bias vq and the subtractor's icm are pulled to vdd with en low. Run on
+       c88639e: 0.101, 0.088 and 0.458 uA at tt, slow and fast (row power_down).
    * - 23
      - The untrimmed cutoff misses at two crossings (78.1 kHz with wcs passives, ff MOS and 105 C; 123.1 kHz
        with bcs passives, ss MOS and -20 C), and the open items did not say so.
@@ -198,7 +199,8 @@ and the revised budgets were reviewed by hand, which gave the findings 29 to 33.
      - Serious
      - Gain ahead of the excess diode, so that I_b follows a step within about 30 ns.
      - step_crest bench (row envelope_step_crest); steps at phases between the zero crossing and the crest
-     - Run on ddf8106: 1354 nA at tt. Not mended; listed (excess_speed).
+     - Run on c88639e: 1511 nA at tt (1354 nA before the core's drains moved to vc). Not mended; listed
+       (excess_speed).
    * - 25
      - The core bench feeds the core from ideal sources into an ideal level, and core_cutoff misses at slow
        (75.98 kHz).
@@ -227,10 +229,10 @@ and the revised budgets were reviewed by hand, which gave the findings 29 to 33.
      - Count every component within a few signal frequencies of 1 MHz over whole signal periods; find the block
        whose gain moves with vdd and hold the gain within 0.1 % for the tone's 14 mV peak.
      - supply bench at every corner and sample, make supply-shares
-     - The measure is corrected and run on 16ae461: 102 to 194 nA with mismatch, 158.9 nA at tt without. make
+     - The measure is corrected (102 to 194 nA with mismatch on 16ae461, 158.9 nA at tt without). make
        supply-shares with the same measure names clavik_core (112.6 nA), clavik_sub (68.9) and clavik_bias
-       (32.6). The core's drains now take a filtered supply (72.4 nA at tt without mismatch); the other two are
-       not traced; listed (supply_tone).
+       (32.6). The core's drains now take a filtered supply: 47 to 95 nA with mismatch on c88639e, 72.4 nA at
+       tt without. The other two shares are not traced; listed (supply_tone).
    * - 29
      - 101 transient runs start with en rising, and at 0.1 to 0.2 ms each the calibration takes the total past
        120 CPU minutes on the faster machine.
@@ -251,7 +253,8 @@ and the revised budgets were reviewed by hand, which gave the findings 29 to 33.
      - Serious
      - The start bench without the signal path; the step after power-up in a bench of its own.
      - start bench and start_step bench at every corner, each under 8 minutes
-     - The start bench is cut and runs in 3.1 to 3.3 minutes a corner (ddf8106); start_step is not built.
+     - The start bench is cut and runs in 3.1 to 3.3 minutes a corner on ddf8106, 6.3 to 8.1 minutes with
+       every core busy on af23b36 and later; start_step is not built.
    * - 32
      - Each bit of the search needs two settlings of about 10 us at slow, not one.
      - Serious
