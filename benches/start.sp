@@ -9,6 +9,12 @@ clavik start-up over supply ramps of 1 us, 100 us and 1 ms in both orders, vddd 
 .param vdd_start=0 tvdd=10u vddd_start=0 tvddd=30u ramp=1u ten=50u toff=1 ton2=2 en_dc=0
 .save i(vsupply) v(xdut.en_h)
 
+* A Newton tolerance ten times tighter than the sign-off's lets the time step grow to 1 us over the ramps. With the
+* sign-off's reltol of 1e-3 a ceiling of 500 ns or 1 us stopped one of the eight cases at each corner with a time step
+* too small in Q1 or Q2 of the PTAT core as the shifter's latches released the bias, and the bench needed a 100 ns
+* ceiling, 46000 time points over its 4.7 ms (design notes, Simulation cost).
+.option reltol=1e-4
+
 * supplies
 vsupply vdd 0 dc {vdd} pwl(0 {vdd_start} {tvdd} {vdd_start} {tvdd+ramp} {vdd})
 vlogic vddd 0 dc {vddd} pwl(0 {vddd_start} {tvddd} {vddd_start} {tvddd+ramp} {vddd})
@@ -34,14 +40,14 @@ set wr_singlescale
 set wr_vecnames
 
 * vdd before vddd, 1 us ramps
-tran 10n 120u 0 100n
+tran 10n 120u 0 1u
 wrdata start_vdd_first_1us.dat all
 
 * vddd before vdd, 1 us ramps
 alterparam tvdd=30u
 alterparam tvddd=10u
 reset
-tran 10n 120u 0 100n
+tran 10n 120u 0 1u
 wrdata start_vddd_first_1us.dat all
 
 * 100 us ramps, both orders, en rising with vddd
@@ -50,12 +56,12 @@ alterparam tvdd=10u
 alterparam tvddd=150u
 alterparam ten=1n
 reset
-tran 10n 320u 0 100n
+tran 10n 320u 0 1u
 wrdata start_vdd_first_100us.dat all
 alterparam tvdd=150u
 alterparam tvddd=10u
 reset
-tran 10n 320u 0 100n
+tran 10n 320u 0 1u
 wrdata start_vddd_first_100us.dat all
 
 * 1 ms ramps overlapping, both orders, en rising with vddd
@@ -63,12 +69,12 @@ alterparam ramp=1m
 alterparam tvdd=10u
 alterparam tvddd=100u
 reset
-tran 10n 1.15m 0 100n
+tran 10n 1.15m 0 1u
 wrdata start_vdd_first_1ms.dat all
 alterparam tvdd=100u
 alterparam tvddd=10u
 reset
-tran 10n 1.15m 0 100n
+tran 10n 1.15m 0 1u
 wrdata start_vddd_first_1ms.dat all
 
 * vddd absent for 1 ms after vdd, en tied high on the logic side
@@ -76,7 +82,7 @@ alterparam ramp=1u
 alterparam tvdd=10u
 alterparam tvddd=1.01m
 reset
-tran 10n 1.2m 0 100n
+tran 10n 1.2m 0 1u
 wrdata start_vddd_absent.dat all
 
 * en low for 50 us and high again, supplies up
@@ -85,6 +91,6 @@ alterparam ten=50u
 alterparam toff=150u
 alterparam ton2=200u
 reset
-tran 10n 300u 0 100n
+tran 10n 300u 0 1u
 wrdata start_en_edges.dat all
 .endc
