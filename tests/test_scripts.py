@@ -191,12 +191,12 @@ def test_supply_shares_name_the_block_and_level(tmp_path):
     assert " = " not in done.stdout
 
 
-def test_pace_gives_a_corner_every_50_ns_for_5_us_after_en():
+def test_pace_gives_a_corner_every_50_ns_for_3_us_after_en():
     text = " ".join(line.lstrip("+ ") for line in pace.pace_lines())
     assert text.startswith("vpace pace 0 pwl(0 0 50n 1 100n 0 ") and text.endswith(") td={ten}")
     words = text[text.index("(") + 1:text.index(")")].split()
     times = [float(word.rstrip("n")) for word in words[0::2]]
-    assert len(times) == 101 and times[-1] == 5000
+    assert len(times) == 61 and times[-1] == 3000
     assert all(later - earlier == 50 for earlier, later in zip(times, times[1:]))
     assert all(len(line) <= 110 for line in pace.pace_lines())
 
