@@ -81,7 +81,7 @@ extracted netlist of clavik_core. Nothing else is changed in it.
 Figures of the sign-off run
 ---------------------------
 
-The sign-off run of commit c88639e in a fresh clone (`bash .ci/run`, which runs `signoff run
+The sign-off run of commit 676534e in a fresh clone (`bash .ci/run`, which runs `signoff run
 signoff/clavik.toml`) gave the figures below. clavik_core is extracted in every run, and the other blocks are
 schematics with estimated wire loads. signoff's own table marks every row as schematic, although the core in
 these runs is the extracted netlist that signoff/clavik.toml names (the half probes name its renumbered
@@ -114,7 +114,7 @@ are other draws than those of commits before af23b36 (Step samples at slow stopp
      - 656 to 3477 nA
      - 618 to 3576 nA
    * - step_crest error_na
-     - 1511 nA
+     - 1513 nA
      - tt only
    * - supply output_rms_na, five samples a corner
      - 67 to 79 nA (0.28 to 1.44 nA at the floor)
@@ -129,8 +129,8 @@ are other draws than those of commits before af23b36 (Step samples at slow stopp
      - 0.001 and -0.040 dB
      - tt only
    * - start failures, vce_max_v
-     - 0, 1.002 V
-     - 0 at every corner, 0.915 to 1.053 V
+     - 0, 0.995 V
+     - 0 at every corner, 0.915 to 1.044 V
    * - loops phase_margin_deg
      - 51.7 deg
      - 50.9 to 52.2 deg
@@ -354,6 +354,58 @@ Sidebands of the supply tone on the signal (schematic core, tt, no mismatch).
    1 pF more on each I2 node halved the share (68.8 to 33.7 nA) but the 1 MHz ripple on Y only fell from 0.39 to
    0.20 mV, so most of it comes another way, and the capacitors were not kept. supply_tone stays listed.
 
+Supply tone at 1 MHz in small signal (schematic core, tt, no mismatch).
+   A deck of the channel with one vdd pin for each block (the top of make supply-shares), the bias held at
+   25 uA (iref 125 uA), a DC input of -20 to +20 uA and an .ac analysis at 1 MHz with the tone on one block's pin
+   gives the tone's transfer to the differential output at each input level. From the subtractor's pin it is
+   9.6 uA/V at +-20 uA and 0.03 uA/V at zero input, and from the bias's pin 4.8 uA/V and 0.15 uA/V; the sum over
+   all pins is 12.1 uA/V, which for the 14.1 mV tone puts about 86 nA into the sidebands, against 72.4 nA in the
+   transient supply bench. The same deck with a DC step of 10 mV on each pin moves the channel's gain by 0.7 %/V
+   in all, about 1 nA of sidebands, so the tone reaches the signal dynamically, not through the DC gain. The
+   subtractor's input diodes carry the tone to the core's outputs: op follows the subtractor's pin by 0.93 to 0.98
+   at 1 MHz, and the current that the core then draws from it is 22 uA/V with 45 uA in that half and 3 uA/V
+   with 5 uA.
+   The core's output admittance at 1 MHz therefore scales with its current: the tone on op reaches Y through
+   MC4's gate-drain capacitance and moves Q4 through the follower, and the two halves, which carry the signal in
+   opposite senses, put it on the difference. Three changes of the core were tried in the supply and ac benches
+   (`signoff sim signoff/clavik.toml supply ac --corner tt --samples 0 --schematic`), against 86.9 nA and
+   97.7 kHz for the schematic core as it is:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change in clavik_half
+        - supply output_rms_na
+        - ac f3db_khz
+      * - Y's capacitor from 8 by 8 to 20 by 20 um (96 to 600 fF)
+        - 54.2 nA
+        - 93.0 kHz
+      * - Y's capacitor 60 by 60 um (5.4 pF)
+        - 7.9 nA
+        - 58.7 kHz
+      * - MC4 20 um wide in place of 60 um
+        - 50.9 nA
+        - 98.3 kHz
+
+   A larger capacitor on Y holds the tone off Q4 but puts a pole at the floor, where the diode MS that sets Y
+   carries little current, and the cutoff falls. None was kept: each is a change of the drawn core, and none
+   meets both rows. A fix needs Y held at a low impedance at 1 MHz without a pole at the floor, for example MC4's
+   gate on a follower of its own, in a new layout of the core. supply_tone stays listed with 72.4 nA at tt
+   without mismatch.
+
+Sign of the mismatch leak (sign-off run of 676534e, extracted core; schematic core for the split).
+   In the step bench's held run (bias held at 25 uA) the output's mean over 80 to 150 us is +2.82, -3.57,
+   -0.68, +1.34 and +2.50 uA for samples 1 to 5 at tt, and within 0.2 uA of the same at slow and fast; the
+   dynamic run sits at -0.03 to -0.14 uA. Since af23b36 the draws are other ones, and the held run's offset now
+   has both signs, so the single sign of the earlier five draws is not seen again. An operating point of the
+   channel with the bias held at 25 uA and no input (schematic core, whose five draws are other ones than the
+   extracted core's, `signoff sim` with --samples 5 --schematic on a deck not kept in the project) splits it:
+   the input units Q1 of the two halves carry the same current within 0.4 % in every draw, while the output
+   units Q4 differ by -27 to +15 %, and half the difference of the Q4 currents gives the output offset within
+   0.2 uA (-1.96, +1.98, -0.89, -3.11 and -2.68 uA). The leak is therefore the halves' own gain mismatch, Q4's units against Q1's, which the kit draws
+   for each npn13G2 with both signs, and no path that is not symmetric between the halves shows in it. The
+   balance DAC's span stays centred on zero.
+
 Step samples at slow stopped during the supply ramp (schematic, sign-off run of af23b36).
    With the power-down switches and the core's drain supply added, step samples 2 and 4 at slow stopped 2.6 us
    into the run, as vddd ramped, with a time step too small in Q1 of the PTAT core. Without the drain supply
@@ -493,6 +545,26 @@ Start bench still stopped after the shifter was mended (schematic).
    1 ms ramp with vddd first at 486 us, in a unit of the core, so the ceiling stays at 100 ns and the cause of
    the last stall is still open. The runs took 17.1, 19.4 and 18.3 minutes at tt, slow and fast.
 
+Start bench at a coarser time step (schematic).
+   With a 100 ns ceiling the start bench took 46000 time points over its 4.7 ms. With 1 us the 1 ms ramp with
+   vdd first stopped at tt at 652.6 us with a time step too small in Q2 of the PTAT core, vddd at 0.663 V and vdd
+   at 2.12 V. A run that saved every node shows nothing moving in the bias at that instant: en_h is still at 0 V
+   and the PTAT core is clamped off, while the shifter's ok line rises through 0.47 V, so the set paths of the
+   five latches with a high input (en, three trim legs and the balance code's top bit) start to conduct
+   together. In a deck of clavik_shift alone, with vdd held at 2.0, 2.4, 3.0, 3.3 and 3.6 V and vddd ramped over
+   200 us, the detector releases 98 to 180 mV above the level at which a set input overcomes its keeper at every
+   corner (at tt and 2.0 V, 0.716 against 0.608 V); in the 1 ms ramp it released at 0.663 V, about 50 mV above
+   the set point at that vdd, so the latches do not creep as in the fault mended before. The same instant
+   stopped with Q1 to Q9 given no quasi-saturation (rci = 0), with the trapezoidal method, with trtol 7, with
+   abstol 1e-10 and with 100 iterations a time point. Without rshunt that case ran through, but one of the eight
+   cases stopped at each corner elsewhere. With reltol 1e-4 and trtol 1 every case ran at every corner with
+   ceilings of 1 and 5 us, and with reltol 1e-4 and trtol 10 the start at tt and fast stopped again, so the stop
+   follows the size of the time step as the latches release, not a node without a DC path. The start bench now
+   runs at a 1 us ceiling with reltol 1e-4: failures 0 and vce_max_v 0.995, 1.044 and 0.915 V at tt, slow and
+   fast, against 1.000, 1.053 and 0.915 V at 100 ns (`signoff sim signoff/clavik.toml start --corner CORNER`).
+   The pace source stays in it: without it, at a 5 us ceiling, the start at tt stopped at 470.6 us. The cause in
+   the circuit is still not found.
+
 Q2 and Q3 columns of each half off X (layout, LVS).
    The X track that feeds the capacitors ended at the first column of the array, and the array's own X track
    began at the first column that holds an X unit, so the units in between formed a net of their own. The
@@ -587,10 +659,12 @@ to what each figure needs, with the corners and samples that the limits name lef
    * - start
      - the whole channel
      - the bias generator, the shifters and the standard-cell logic, with the core and the subtractor whole and
-       the bias inputs of the splitter and the detector as loads
+       the bias inputs of the splitter and the detector as loads, at a 1 us time-step ceiling with reltol 1e-4
+       in place of 100 ns with the sign-off's 1e-3
    * - every transient
      - a time point forced every 10 ns for 5 us after en rises (benches/pace.inc)
-     - every 50 ns, and in the channel benches also every 50 ns over the first 4 us (benches/ramp_pace.inc)
+     - every 50 ns for 3 us, and in the channel benches also every 50 ns over the first 4 us
+       (benches/ramp_pace.inc)
 
 The splitter and the detector take no part in the start-up of the bias, so the start bench leaves them out
 except for the devices that load the bias lines. The core stays whole, since its collectors are held by
@@ -636,6 +710,31 @@ same largest difference. With a 100 ns ceiling the supply bench gave 0.797 nA at
 (160.5 against 158.9 nA at full scale), and with 200 ns 0.764 nA, so the 50 ns ceiling stays for the whole run.
 The pace source at 50 ns gave the same supply figures as at 10 ns within 0.01 %.
 
+Two cuts followed the sign-off run of c88639e. The start bench runs at a 1 us ceiling with reltol 1e-4 (Design
+failures, Start bench at a coarser time step): failures 0 at every corner, and vce_max_v 0.995, 1.044 and
+0.915 V at tt, slow and fast against 1.000, 1.053 and 0.915 V at 100 ns, the ramps' peak sampled more coarsely.
+The pace source after en covers 3 us in place of 5 us. With it every bench that carries it ran at its sign-off
+corners and samples (`signoff sim signoff/clavik.toml step`, then supply, channel, thd, idle, trim, step_crest
+and start) and gave the figures of c88639e: step 655.6 to 3476.8 nA at tt and 617.7 to 3575.7 nA over all
+samples (656 to 3477 and 618 to 3576), supply 67.3 to 78.9 nA at tt and 47.5 to 95.2 nA in all (67 to 79 and 47
+to 95), channel -0.0153, -0.0863 and 0.0547 dB, thd -56.64, -55.20 and -58.07 dB, idle 32.463 uA and 0.101,
+0.088 and 0.458 uA after en falls, trim 0.0013 and -0.0402 dB, step_crest 1513.5 nA (1511 nA) and start as
+above.
+
+Cuts tried in the same work and not kept, each at tt without mismatch (`signoff sim ... --samples 0`):
+
+1. Supplies at their level from the operating point on, with no ramp and no ramp pace: the step run had 1791
+   time points in place of 2205, but its operating point with the full supplies and en low needs gmin stepping
+   (2283 iterations, against 238 from zero supplies), and the run took 54.3 against 52.7 CPU seconds.
+2. The operating point with en high, so that no run starts the bias: half the step run's time points, but the
+   operating point alone takes 10.3 s in gmin stepping (1.1 s with .nodeset lines of the same corner, none at
+   another corner), so the run took 17 % less at tt and 26 % less at fast. Every transient is to calibrate after
+   the rising edge of en, which this start leaves out, so it was not taken.
+3. The windows moved earlier: the supply floor window from 30 us gave 1.387 against 1.168 nA at the floor, and
+   the step 30 us earlier gave 107.7 against 53.0 nA before the step, the floor not yet settled.
+4. reltol 1e-4 in the channel benches with no pace source: the step run took 60.0 against 54.3 s, and with trtol
+   10 as well 56.1 s.
+
 CPU time of the benches
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -649,42 +748,55 @@ time. The landed commit's run shared the machine with other simulations.
    * - Bench
      - b5f98a2 tt, slow, fast
      - ddf8106 tt, slow, fast
+     - 676534e tt, slow, fast
    * - channel
      - 4.0, 4.5, 4.5
      - 1.6, 1.6, 1.6
+     - 1.7, 1.9, 1.7
    * - ac
      - 0.5, 0.5, 0.5
      - 0.5, 0.4, 0.5
+     - 0.5, 0.5, 0.3
    * - thd
      - 2.2, 2.2, 2.3
      - 0.9, 0.9, 1.0
+     - 1.0, 1.1, 1.1
    * - step (five samples)
      - 14.0, 12.8, 13.9
      - 5.0, 5.2, 5.2
+     - 5.1, 5.2, 4.5
    * - step_crest
      - 3.2 (tt only)
      - 1.0
+     - 1.1
    * - noise
      - 0.8, 0.8, 0.8
      - 0.6, 0.6, 0.5
+     - 0.5, 0.6, 0.4
    * - supply (five samples)
      - 26.4, 28.5, 21.4
      - 7.5, 7.2, 6.5
+     - 6.0, 6.3, 5.8
    * - idle
      - 1.7 (tt only)
      - 0.6
+     - 0.5, 0.6, 0.5 (every corner)
    * - trim
      - 2.9 (tt only)
      - 1.0
+     - 1.2
    * - loops
      - 7.2, 7.0, 6.4
      - 1.9, 2.0, 12.4
+     - 1.6, 1.5, 4.7
    * - start
      - 7.4, 5.5, 5.4
      - 3.3, 3.1, 3.1
+     - 2.9, 3.3, 2.8
    * - sum of the spec runs
      - 187 min
      - 76 min
+     - 65 min
 
 At fast the loop decks that started from the operating point still fell back to gmin stepping and took 2.6
 times as long as a cold start (45 against 17 s for one deck). The first deck at a corner therefore decides:
@@ -716,4 +828,17 @@ points of each run's 2000 in the step bench. Three further cuts were tried:
    capacitance on vb from 10 to 200 fF let the channel at slow run through but not the three step samples,
    whose stops moved to other devices, and reltol = 1e-4 passed the channel at 1.75 times the CPU time.
 3. A ceiling of 100 ns in the supply bench, which changed the floor figure (above).
+
+Cut 1 was taken up again with reltol 1e-4 and cut 2 in part, as the pace over 3 us (above); the figures of the
+third column come from the sign-off run of 676534e in a fresh clone with the machine to itself. This machine is
+of the same kind as before (8 cores, AMD EPYC), but its CPU times drift with load from outside: 63aebc0, which
+carries the benches of c88639e, took 3903 CPU seconds (65.0 minutes) and 11.6 minutes alone, and 6640 CPU
+seconds (110.7 minutes) and 20.2 minutes alone two hours later. The landed b5f98a2, run just after the first of
+those with other simulations sharing the machine, took 6725 CPU seconds (112.1 minutes) and 20.2 minutes, so
+63aebc0 takes about 58 % of its CPU time. CPU times are therefore compared between runs side by side: in two
+fresh clones run together, 676534e took 5070 CPU seconds against 5918 for 63aebc0 (86 %), which puts it at about
+half of the landed commit's CPU time. Alone, 676534e took 4227 CPU seconds (70.4 minutes) and 12.7 minutes. A
+third is not reached (ci_time in signoff/pending). The longest deck of that run was the loop bench at fast
+(4.7 minutes, two decks at a time), and the start bench took 2.8 to 3.3 minutes a corner, against 5.5 to 5.7
+for 63aebc0 alone.
 

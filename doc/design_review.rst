@@ -166,8 +166,10 @@ and the revised budgets were reviewed by hand, which gave the findings 29 to 33.
      - Benches cut to windows as long as each figure needs, no deck over 8 minutes, each changed bench run at
        tt before and after.
      - CPU time of every bench at every corner and of the whole run, in the design notes
-     - Run on ddf8106: 83.4 CPU minutes against 147.9 for the landed commit on the same machine (56 %); a third
-       is not reached, listed (ci_time). The loop bench at fast took 12.4 minutes in that run.
+     - Run on ddf8106: 83.4 CPU minutes against 147.9 for the landed commit on the same machine (56 %). Run on
+       676534e: 70.4 CPU minutes alone, 86 % of c88639e's benches in runs side by side, about half of the
+       landed commit's; the longest deck is the loop bench at fast (4.7 minutes). A third is not reached,
+       listed (ci_time).
    * - 21
      - The start bench stops at tt in the 1 ms ramp with vdd first (655 us, Q1 of the PTAT core), and a pace
        source works round a stop of the same kind after en with its cause unknown.
@@ -175,11 +177,13 @@ and the revised budgets were reviewed by hand, which gave the findings 29 to 33.
      - A vddd detector whose trip holds above every latch set point, and the stop mended in the circuit; then
        the pace source removed or kept with its cause.
      - start bench at tt, slow and fast
-     - Run on c88639e: the start bench without the splitter and the detector runs every case at every corner
-       (0 failures, 0.915 to 1.053 V). The cause is not found: a ceiling of 500 ns or 1 us still stops in Q1,
-       without the pace source four of 18 start-ups at slow stop, and step samples at slow also stopped as
-       vddd ramped. The pace sources stay, at 50 ns after en and over the channel benches' supply ramps, and
-       their comments say what was seen (design notes, Simulation cost and Design failures).
+     - Run on 676534e: the start bench without the splitter and the detector runs every case at every corner
+       at a 1 us ceiling with reltol 1e-4 (0 failures, 0.915 to 1.044 V). The detector releases 98 to 180 mV
+       above the latches' set point at every corner and vdd from 2.0 to 3.6 V, and at the stop that a 1 us
+       ceiling gives with reltol 1e-3 nothing moves in the bias; the stop follows the size of the time step as
+       the latches release. Its cause in the circuit is not found. The pace sources stay, at 50 ns for 3 us
+       after en and over the channel benches' supply ramps, and their comments say what was seen (design
+       notes, Design failures, Start bench at a coarser time step).
    * - 22
      - 50 us after en falls 18.2 uA flows at slow and 2.7 uA at tt.
      - Major
@@ -199,7 +203,7 @@ and the revised budgets were reviewed by hand, which gave the findings 29 to 33.
      - Serious
      - Gain ahead of the excess diode, so that I_b follows a step within about 30 ns.
      - step_crest bench (row envelope_step_crest); steps at phases between the zero crossing and the crest
-     - Run on c88639e: 1511 nA at tt (1354 nA before the core's drains moved to vc). Not mended; listed
+     - Run on 676534e: 1513 nA at tt (1354 nA before the core's drains moved to vc). Not mended; listed
        (excess_speed).
    * - 25
      - The core bench feeds the core from ideal sources into an ideal level, and core_cutoff misses at slow
@@ -213,8 +217,11 @@ and the revised budgets were reviewed by hand, which gave the findings 29 to 33.
      - In every mismatch draw the held run sits 2.3 to 3.3 uA below zero, so a part of the leak has one sign.
      - Major
      - Find the copy that carries it before the balance DAC is sized.
-     - balance bench (not built yet)
-     - Not built; the step bench on ddf8106 still shows 2036 to 3145 nA.
+     - balance bench (not built yet); the step bench's held run
+     - Read from the step bench of the sign-off run of 676534e: the held run sits at +2.82, -3.57, -0.68,
+       +1.34 and +2.50 uA at tt, so these draws have both signs. An operating point held at 25 uA (schematic
+       core, five draws) puts the whole offset on the halves' output units Q4 against their input units Q1,
+       with the inputs equal within 0.4 %; no path that is not symmetric shows. The balance bench is not built.
    * - 27
      - The excess copies carry 10 to 20 uA of I_b unmatched while the hold attacks, which leaks 135 to 270 nA
        (1 sigma) that the calibration cannot see.
@@ -231,8 +238,12 @@ and the revised budgets were reviewed by hand, which gave the findings 29 to 33.
      - supply bench at every corner and sample, make supply-shares
      - The measure is corrected (102 to 194 nA with mismatch on 16ae461, 158.9 nA at tt without). make
        supply-shares with the same measure names clavik_core (112.6 nA), clavik_sub (68.9) and clavik_bias
-       (32.6). The core's drains now take a filtered supply: 47 to 95 nA with mismatch on c88639e, 72.4 nA at
-       tt without. The other two shares are not traced; listed (supply_tone).
+       (32.6). The core's drains now take a filtered supply: 47 to 95 nA with mismatch on 676534e, 72.4 nA at
+       tt without. The rest is traced in small signal to the core's output admittance at 1 MHz, which scales
+       with each half's current: the subtractor's input diodes carry the tone to op and MC4's gate-drain
+       capacitance to Y. Three changes of the drawn core were tried on its schematic (7.9 to 54.2 nA, but the
+       one that meets 10 nA puts the cutoff at 58.7 kHz); a fix needs a new layout of the core; listed
+       (supply_tone).
    * - 29
      - 101 transient runs start with en rising, and at 0.1 to 0.2 ms each the calibration takes the total past
        120 CPU minutes on the faster machine.
@@ -240,7 +251,7 @@ and the revised budgets were reviewed by hand, which gave the findings 29 to 33.
      - The limit stated as 100 minutes of wall time on 2 cores of the slower kind; benches cut to a third first;
        each deck calibrates once.
      - CPU time of every bench and of the whole run, in the design notes
-     - Run on ddf8106 (row 20). The calibration is not built.
+     - Run on 676534e (row 20). The calibration is not built.
    * - 30
      - A DC input in place of the sine would put the gain modulation exactly on 1 MHz and measure another
        figure.

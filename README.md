@@ -28,20 +28,20 @@ the filtered input, into 10 kohm and 2 pF.
 ## Results
 
 The table is the spec/table.md of the sign-off run (`signoff run signoff/clavik.toml`, from `.ci/run`) of commit
-c88639e in a fresh clone. clavik_core is drawn and simulated from its extracted netlist in every row, and the
+676534e in a fresh clone. clavik_core is drawn and simulated from its extracted netlist in every row, and the
 other blocks are schematics with estimated wire loads. signoff's own status column reads "on the schematic" for
 every row. Rows that are not measured have no bench yet, and signoff/pending gives the reason for each. The supply
 row counts every component within 30 kHz of the 1 MHz tone, the sidebands on the signal included. The drawn
 core's own cutoff (`signoff run signoff/core.toml` in the same run, extracted) is 75.96 kHz at slow and
 110.9 kHz at fast, against 80 to 120 kHz, and is listed too. The core passes DRC and LVS. The whole of `.ci/run`
-took 15 minutes on 8 cores and 89 CPU minutes.
+took 13 minutes on 8 cores and 70 CPU minutes (design notes, Simulation cost).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | channel gain at 10 kHz, 2 uA peak, typical | at least -1, at most 1 | -0.015347 | dB | tt | -0.015347 | -0.015347 | met on the schematic |
-| channel gain at 10 kHz, 2 uA peak | at least -1, at most 1 | -0.086268 | dB | slow | -0.086268 | 0.054664 | met on the schematic |
+| channel gain at 10 kHz, 2 uA peak | at least -1, at most 1 | -0.086267 | dB | slow | -0.086267 | 0.054662 | met on the schematic |
 | -3 dB frequency, untrimmed, core extracted | at least 80, at most 120 | 80.347 | kHz | slow | 80.347 | 119.37 | met on the schematic |
-| THD at 10 kHz, 20 uA peak | at most -40 | -55.201 | dB | slow | -58.065 | -55.201 | met on the schematic |
+| THD at 10 kHz, 20 uA peak | at most -40 | -55.202 | dB | slow | -58.065 | -55.202 | met on the schematic |
 | output error for a 200 nA to 20 uA step against a held 20 uA bias, with mismatch | at most 200 | 3575.7 | nA | fast sample 2 | 617.72 | 3575.7 | missed on the schematic |
 | input-referred noise over 100 kHz, envelope at its floor, core extracted | at most 1 | 0.60925 | nA | fast | 0.53092 | 0.60925 | met on the schematic |
 | differential output for 10 mV rms at 1 MHz on the supply, with mismatch | at most 10 | 95.237 | nA | slow sample 3 | 47.499 | 95.237 | missed on the schematic |
@@ -49,7 +49,7 @@ took 15 minutes on 8 cores and 89 CPU minutes.
 | 20 uA peak sine over the noise at the envelope floor, on the model | at least 80 |  | dB |  |  |  | not measured |
 | cutoff error after trim, on the model | at most 5 |  | % |  |  |  | not measured (stretch) |
 | model against transistors, gain at 10 kHz | at most 0.5 |  | dB |  |  |  | not measured |
-| largest npn13G2 collector-emitter voltage over supply ramps and enable | at most 1.2 | 1.0531 | V | slow | 0.91495 | 1.0531 | met on the schematic |
+| largest npn13G2 collector-emitter voltage over supply ramps and enable | at most 1.2 | 1.044 | V | slow | 0.91541 | 1.044 | met on the schematic |
 | largest npn13G2 collector-emitter voltage at full-scale input | at most 1.2 | 1.0438 | V | slow | 0.87566 | 1.0438 | met on the schematic |
 | supply ramps and enable edges after which the bias did not start | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | least phase margin of every feedback loop, at the floor and at full scale | at least 45 | 50.94 | deg | fast | 50.94 | 52.23 | met on the schematic |
@@ -58,8 +58,8 @@ took 15 minutes on 8 cores and 89 CPU minutes.
 | worst setup slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| channel gain at 10 kHz, 2 uA peak, at the trim codes -4 and +3 | at least -1, at most 1 | -0.040194 | dB | tt | -0.040194 | 0.0012921 | met on the schematic |
-| output error for a 200 nA to 20 uA step at the crest against a held 20 uA bias | at most 200 | 1511.1 | nA | tt | 1511.1 | 1511.1 | missed on the schematic |
+| channel gain at 10 kHz, 2 uA peak, at the trim codes -4 and +3 | at least -1, at most 1 | -0.040194 | dB | tt | -0.040194 | 0.00129 | met on the schematic |
+| output error for a 200 nA to 20 uA step at the crest against a held 20 uA bias | at most 200 | 1513.5 | nA | tt | 1513.5 | 1513.5 | missed on the schematic |
 | supply current of vdd and vddd 20 us after en falls | at most 1 | 0.45816 | uA | fast | 0.088238 | 0.45816 | met on the schematic |
 
 ![Channel response at the envelope floor](doc/response.png)
