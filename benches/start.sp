@@ -10,9 +10,10 @@ clavik start-up over supply ramps of 1 us, 100 us and 1 ms in both orders, vddd 
 .save i(vsupply) v(xdut.en_h)
 
 * A Newton tolerance ten times tighter than the sign-off's lets the time step grow to 1 us over the ramps. With the
-* sign-off's reltol of 1e-3 a ceiling of 500 ns or 1 us stopped one of the eight cases at each corner with a time step
-* too small in Q1 or Q2 of the PTAT core as the shifter's latches released the bias, and the bench needed a 100 ns
-* ceiling, 46000 time points over its 4.7 ms (design notes, Simulation cost).
+* sign-off's reltol of 1e-3 a ceiling of 1 us stopped the 1 ms ramp with vdd first at tt and slow with a time step
+* too small (in Q2 of the PTAT core at tt, at the bias line ibsp at slow) as the shifter's latches began to release
+* the bias, and the bench needed a 100 ns ceiling, 46000 time points over its 4.7 ms; a coarser step samples the
+* collectors' peak less finely (design notes, Design failures, Start bench at a coarser time step).
 .option reltol=1e-4
 
 * supplies

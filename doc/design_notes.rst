@@ -546,24 +546,24 @@ Start bench still stopped after the shifter was mended (schematic).
    the last stall is still open. The runs took 17.1, 19.4 and 18.3 minutes at tt, slow and fast.
 
 Start bench at a coarser time step (schematic).
-   With a 100 ns ceiling the start bench took 46000 time points over its 4.7 ms. With 1 us the 1 ms ramp with
-   vdd first stopped at tt at 652.6 us with a time step too small in Q2 of the PTAT core, vddd at 0.663 V and vdd
-   at 2.12 V. A run that saved every node shows nothing moving in the bias at that instant: en_h is still at 0 V
-   and the PTAT core is clamped off, while the shifter's ok line rises through 0.47 V, so the set paths of the
-   five latches with a high input (en, three trim legs and the balance code's top bit) start to conduct
-   together. In a deck of clavik_shift alone, with vdd held at 2.0, 2.4, 3.0, 3.3 and 3.6 V and vddd ramped over
-   200 us, the detector releases 98 to 180 mV above the level at which a set input overcomes its keeper at every
-   corner (at tt and 2.0 V, 0.716 against 0.608 V); in the 1 ms ramp it released at 0.663 V, about 50 mV above
-   the set point at that vdd, so the latches do not creep as in the fault mended before. The same instant
-   stopped with Q1 to Q9 given no quasi-saturation (rci = 0), with the trapezoidal method, with trtol 7, with
-   abstol 1e-10 and with 100 iterations a time point. Without rshunt that case ran through, but one of the eight
-   cases stopped at each corner elsewhere. With reltol 1e-4 and trtol 1 every case ran at every corner with
+   With a 100 ns ceiling the start bench took 46000 time points over its 4.7 ms. With 1 us the 1 ms ramp with vdd
+   first stopped at tt at 652.6 us with a time step too small in Q2 of the PTAT core, vddd at 0.663 V and vdd at
+   2.12 V. A run that saved every node shows nothing moving in the bias at that instant: en_h is still at 0 V and
+   the PTAT core is clamped off, while the shifter's ok line rises through 0.47 V, so the set paths of the five
+   latches with a high input (en, three trim legs and the balance code's top bit) start to conduct together. In a
+   deck of clavik_shift alone, with vdd held at 2.0, 2.4, 3.0, 3.3 and 3.6 V and vddd ramped over 200 us, the
+   detector releases 98 to 180 mV above the level at which a set input overcomes its keeper at every corner (at tt
+   and 2.0 V, 0.716 against 0.608 V); in the 1 ms ramp its output began to rise at 0.663 V, about 50 mV above the
+   set point at that vdd, so the latches do not creep as in the fault mended before. The same case stopped within 1
+   us of that instant with Q1 to Q9 given no quasi-saturation (rci = 0), with the trapezoidal method, with trtol 7,
+   with abstol 1e-10 and with 100 iterations a time point. Without rshunt that case ran through, but one of the
+   eight cases stopped at each corner elsewhere. With reltol 1e-4 and trtol 1 every case ran at every corner with
    ceilings of 1 and 5 us, and with reltol 1e-4 and trtol 10 the start at tt and fast stopped again, so the stop
-   follows the size of the time step as the latches release, not a node without a DC path. The start bench now
-   runs at a 1 us ceiling with reltol 1e-4: failures 0 and vce_max_v 0.995, 1.044 and 0.915 V at tt, slow and
-   fast, against 1.000, 1.053 and 0.915 V at 100 ns (`signoff sim signoff/clavik.toml start --corner CORNER`).
-   The pace source stays in it: without it, at a 5 us ceiling, the start at tt stopped at 470.6 us. The cause in
-   the circuit is still not found.
+   follows the size of the time step as the latches release, not a node without a DC path. The start bench now runs
+   at a 1 us ceiling with reltol 1e-4: failures 0 and vce_max_v 0.995, 1.044 and 0.915 V at tt, slow and fast,
+   against 1.000, 1.053 and 0.915 V at 100 ns (`signoff sim signoff/clavik.toml start --corner CORNER`). The pace
+   source stays in it: without it, at a 5 us ceiling, the start at tt stopped at 470.6 us. The cause in the circuit
+   is still not found.
 
 Q2 and Q3 columns of each half off X (layout, LVS).
    The X track that feeds the capacitors ended at the first column of the array, and the array's own X track
