@@ -1,7 +1,10 @@
-clavik cutoff at the envelope floor, trim 000
+clavik cutoff at the envelope floor and with a steady input, trim 000
 .include fixture.sp
 .param ipk=0 ipk2=0 fsig=10k tsig=100u tstep=1 iref_dc=1u ten=5u toff=1 ton2=2 en_dc={vddd} tone=0 ttone=0 trim_c=0 load_noisy=1 iac=1 step_phase=0
 .param vdd_start={vdd} tvdd=1n vddd_start={vddd} tvddd=1n ramp=1u
+
+* steady input, which raises the envelope above its floor
+isteady 0 source dc 0
 
 .control
 set wr_singlescale
@@ -11,4 +14,24 @@ ac dec 40 1k 10Meg
 let re_out = real(i(vsense_p) - i(vsense_n))
 let im_out = imag(i(vsense_p) - i(vsense_n))
 wrdata ac.dat re_out im_out
+
+* 2 uA, then +16 and -16 uA into the pin
+alter isteady dc = 2u
+op
+ac dec 40 1k 10Meg
+let re_out = real(i(vsense_p) - i(vsense_n))
+let im_out = imag(i(vsense_p) - i(vsense_n))
+wrdata ac_2u.dat re_out im_out
+alter isteady dc = 16u
+op
+ac dec 40 1k 10Meg
+let re_out = real(i(vsense_p) - i(vsense_n))
+let im_out = imag(i(vsense_p) - i(vsense_n))
+wrdata ac_16u.dat re_out im_out
+alter isteady dc = -16u
+op
+ac dec 40 1k 10Meg
+let re_out = real(i(vsense_p) - i(vsense_n))
+let im_out = imag(i(vsense_p) - i(vsense_n))
+wrdata ac_-16u.dat re_out im_out
 .endc

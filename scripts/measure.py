@@ -59,7 +59,11 @@ def channel(folder):
     return figures
 
 
-def ac(folder, file="ac.dat"):
+# steady inputs of the ac bench, by the suffix of their tables
+STEADY_INPUTS = (("2u", "2u"), ("p16u", "16u"), ("m16u", "-16u"))
+
+
+def response(folder, file):
     table = read_table(folder / file)
     frequency = column(table, "frequency")
     real = column(table, "re_out")
@@ -68,8 +72,19 @@ def ac(folder, file="ac.dat"):
             "dc_gain_db": 20 * math.log10(math.hypot(real[0], imaginary[0]))}
 
 
+def ac(folder):
+    """Cutoff at the envelope floor, and with each steady input; f3db_signal_khz is printed for each input, so
+    the row judges all three."""
+    figures = response(folder, "ac.dat")
+    for name, level in STEADY_INPUTS:
+        steady = response(folder, f"ac_{level}.dat")
+        figures[f"f3db_{name}_khz"] = steady["f3db_khz"]
+        figures[f"dc_gain_{name}_db"] = steady["dc_gain_db"]
+    return figures
+
+
 def core(folder):
-    return ac(folder, "core.dat")
+    return response(folder, "core.dat")
 
 
 def thd(folder):
@@ -218,9 +233,12 @@ def main(argv):
             return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if argv[1] == "trim":
-        for name in ("gain_m4_db", "gain_p3_db"):
-            print(f"gain_db = {figures[name]:.6g}")
+    repeated = {"trim": ("gain_db", ("gain_m4_db", "gain_p3_db")),
+                "ac": ("f3db_signal_khz", tuple(f"f3db_{name}_khz" for name, _ in STEADY_INPUTS))}
+    if argv[1] in repeated:
+        label, names = repeated[argv[1]]
+        for name in names:
+            print(f"{label} = {figures[name]:.6g}")
     return 0
 
 

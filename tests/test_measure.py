@@ -257,11 +257,34 @@ def test_middlebrook_recovers_a_known_loop_with_loading():
 
 
 
-def write_core_table(folder, corner, gain):
+def write_core_table(folder, corner, gain, file="core.dat"):
     frequency = np.logspace(3, 7, 161)
     response = gain / (1 + 1j * frequency / corner)
     rows = "\n".join(f"{f:.9e} {r.real:.9e} {r.imag:.9e}" for f, r in zip(frequency, response))
-    write(folder / "core.dat", f"frequency re_out im_out\n{rows}\n")
+    write(folder / file, f"frequency re_out im_out\n{rows}\n")
+
+
+def test_ac_bench_prints_each_steady_input_under_its_own_name_and_the_shared_one(tmp_path):
+    corners = {"ac.dat": 97e3, "ac_2u.dat": 93e3, "ac_16u.dat": 76e3, "ac_-16u.dat": 121e3}
+    for file, corner in corners.items():
+        write_core_table(tmp_path, corner, 1.0 if file != "ac_-16u.dat" else 0.5, file)
+    result = run_measure(tmp_path, "ac")
+    assert result.returncode == 0, result.stderr
+    figures = printed(result)
+    assert figures["f3db_khz"] == pytest.approx(97, rel=0.01)
+    assert figures["f3db_2u_khz"] == pytest.approx(93, rel=0.01)
+    assert figures["f3db_p16u_khz"] == pytest.approx(76, rel=0.01)
+    assert figures["f3db_m16u_khz"] == pytest.approx(121, rel=0.01)
+    assert figures["dc_gain_m16u_db"] == pytest.approx(-6.02, abs=0.01)
+    shared = [float(line.split(" = ")[1]) for line in result.stdout.splitlines() if line.startswith("f3db_signal_khz = ")]
+    assert shared == pytest.approx([93, 76, 121], rel=0.01)
+
+
+def test_ac_bench_fails_without_a_steady_input_table(tmp_path):
+    for file in ("ac.dat", "ac_2u.dat", "ac_16u.dat"):
+        write_core_table(tmp_path, 97e3, 1.0, file)
+    result = run_measure(tmp_path, "ac")
+    assert result.returncode != 0 and " = " not in result.stdout
 
 
 def test_core_bench_prints_the_corner_of_a_known_response(tmp_path):
