@@ -101,9 +101,12 @@ are other draws than those of commits before af23b36 (Step samples at slow stopp
    * - ac f3db_khz
      - 97.2 kHz
      - 80.3 to 119.4 kHz
-   * - thd thd_db
+   * - thd thd_db, without mismatch
      - -56.6 dB
      - -55.2 to -58.1 dB
+   * - thd thd_db, five mismatch samples a corner (not in the sign-off run, see below)
+     - -29.7 to -42.4 dB
+     - -28.7 to -47.2 dB, failing -40 dB in some samples at every corner
    * - thd vce_max_v
      - 0.983 V
      - 0.876 to 1.044 V
@@ -137,6 +140,11 @@ are other draws than those of commits before af23b36 (Step samples at slow stopp
 
 The supply figure counts every component within three signal frequencies of 1 MHz (Sidebands of the supply tone on
 the signal), so it is not comparable with the 1 MHz line alone that earlier runs gave.
+
+The sign-off run takes THD without mismatch, as the distortion row asks. With the kit's mismatch samples the
+channel fails -40 dB in some samples at tt, slow and fast (`signoff sim signoff/clavik.toml thd --corner CORNER
+--samples 5` on f2b4cd7, extracted core), because without the balance calibration the halves' gain mismatch lets
+the bias through to the output (thd_mismatch in signoff/pending).
 
 
 Records outside the sign-off run

@@ -23,7 +23,9 @@ filter I_b + i and I_b - i, and a cascoded subtractor takes their difference, in
 ```
 
 The transfer is I(outp) - I(outn) = i_in / (1 + s/wc). Each output carries I_cm = 12.1 uA plus or minus half
-the filtered input, into 10 kohm and 2 pF.
+the filtered input, into 10 kohm and 2 pF. The cutoff fc = wc/2pi holds 80 to 120 kHz at the envelope floor
+only. With a signal present it falls by 4 to 8 %, and at the slow corner it fails the 80 kHz limit (row
+cutoff_signal below).
 
 ## Results
 
@@ -31,7 +33,11 @@ The table is the spec/table.md of the sign-off run (`signoff run signoff/clavik.
 676534e in a fresh clone. clavik_core is drawn and simulated from its extracted netlist in every row, and the
 other blocks are schematics with estimated wire loads. signoff's own status column reads "on the schematic" for
 every row. Rows that are not measured have no bench yet, and signoff/pending gives the reason for each. The supply
-row counts every component within 30 kHz of the 1 MHz tone, the sidebands on the signal included. The drawn
+row counts every component within 30 kHz of the 1 MHz tone, the sidebands on the signal included. The THD rows
+are taken without mismatch. With five mismatch samples a corner the THD is -28.7 to -47.2 dB and fails -40 dB
+in some samples at tt, slow and fast, because the balance calibration is not built (thd_mismatch in
+signoff/pending). The cutoff row is at the envelope floor, and cutoff_signal gives the cutoff with steady inputs
+of 2 uA and +-16 uA. The drawn
 core's own cutoff (`signoff run signoff/core.toml` in the same run, extracted) is 75.96 kHz at slow and
 110.9 kHz at fast, against 80 to 120 kHz, and is listed too. The core passes DRC and LVS. The whole of `.ci/run`
 took 13 minutes on 8 cores and 70 CPU minutes (design notes, Simulation cost).
