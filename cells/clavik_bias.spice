@@ -212,6 +212,11 @@ xp33 vgf vgf vdd vdd sg13_hv_pmos w=1u l=1u as=0.48p ad=0.48p ps=2.96u pd=2.96u 
 xn312 vdd vgf vc vss sg13_hv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u ; follower, carries the core's follower and cascode currents
 xw13 vc vss cparasitic c=20f
 
+* vc bleed
+* the q2 currents of both halves flow through vc, so the follower's 1/gm turned unequal capacitor currents into
+* a ripple on vc that reached x through mf and mc2. about 1 ua more in the follower keeps vc quiet at the cutoff.
+xn313 vc vbn vss vss sg13_hv_nmos w=13u l=1u as=6.24p ad=6.24p ps=27.96u pd=27.96u ; short for current on a small gate, about 1 ua at tt
+
 * common-mode reference
 xp120 c5 pg vdd vdd sg13_hv_pmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u ; feeds q5 at 50 na
 xn309 c5 n1 q5c vss sg13_hv_nmos w=2u l=5u as=0.96p ad=0.96p ps=4.96u pd=4.96u ; keeps q5 vce near one vbe

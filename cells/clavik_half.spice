@@ -36,7 +36,7 @@ XMC2 vdd y c2 vss sg13_hv_nmos w=10u l=0.5u as=4.8p ad=4.8p ps=20.96u pd=20.96u 
 XMC4 o y c4 vss sg13_hv_nmos w=60u l=0.5u as=28.8p ad=28.8p ps=121u pd=121u ; wide enough for 50 ua, little drain cap
 
 * time constant
-XC1 x rail cap_cmim w=102.6u l=51.3u ; unit of two, 15.8 pf in all (102.6 um square) puts fc at 97.6 khz
-XC2 x rail cap_cmim w=102.6u l=51.3u ; unit of two, 15.8 pf in all (102.6 um square) puts fc at 97.6 khz
-XK y vss cap_cmim w=8u l=8u ; damps the i2 loop
+XC1 x rail cap_cmim w=102.6u l=48.2u ; unit of two, 14.8 pf in all, centres the cutoff with a signal present between the corners
+XC2 x rail cap_cmim w=102.6u l=48.2u ; unit of two, 14.8 pf in all, centres the cutoff with a signal present between the corners
+XK y rail cap_cmim w=8u l=8u ; damps the i2 loop, returned to the rail that y follows
 .ends clavik_half

@@ -88,8 +88,11 @@ PITCH_X = 6.7
 TRACK = 0.8
 
 # trunks on metal4, rail leftmost so the capacitor feed crosses no other trunk
-TRUNKS = ["rail", "vss", "ap", "an", "c2p", "c2n", "c3p", "c3n", "c4p", "c4n", "y2p", "y2n",
-          "i2p", "i2n", "op", "on", "vdd", "ibc"]
+# each q3 collector is flanked by nets of its own half, with vdd between the halves. charge coupled into c3
+# goes through q3 into x, and from the other half it arrives scaled by the ratio of the half currents,
+# so the cutoff moved with any imbalance of the input
+TRUNKS = ["rail", "vss", "ap", "an", "c2p", "c3p", "c4p", "vdd", "c4n", "c3n", "c2n", "y2p", "y2n",
+          "i2p", "i2n", "op", "on", "ibc"]
 
 # vertical plan of the hbt array, the x tracks at the centre
 # the x tracks keep an empty slot to their neighbours to hold their sidewall capacitance down
@@ -154,14 +157,14 @@ for ch, plist in pins.items():
         else:
             hwire("m3", min(xs), max(xs), ty)
 
-# capacitor units, each half two of 102.6 x 51.3 um (15.79 pF), cross-coupled a b / b a;
+# capacitor units, each half two of 102.6 x 48.2 um (14.84 pF), cross-coupled a b / b a;
 # two large units keep the top-plate perimeter, and its fringe on x, short
 CAP_W = 102.6
-CAP_H = 51.3
+CAP_H = 48.2
 CAP_PITCH = CAP_W + 8.0
 CAP_GAP = 6.0
 cap_x0 = array_x0 - 8.0 - 2 * CAP_PITCH
-cap_unit = pcell("cmim", w="102.6u", l="51.3u")
+cap_unit = pcell("cmim", w="102.6u", l="48.2u")
 cap_pattern = [["i3p", "i3n"], ["i3n", "i3p"]]
 x_tab_min = {}
 for r in range(2):
@@ -258,7 +261,7 @@ def half_devices(y, half):
     y = mos(y, 10.0, 0.5, 6, n["o"], n["y"], n["c4"])
     y = mos(y, 10.0, 0.5, 1, "vdd", n["y"], n["c2"])
     y = mos(y, 1.0, 4.0, 1, n["y2"], "ibc", "vss")
-    y = ycap(y + 1.0, n["y"], "vss")
+    y = ycap(y + 1.0, n["y"], "rail")
     return y
 
 
