@@ -23,7 +23,9 @@ clavik_bias
    drive at every code and neither sees the supply through a gate. I_cm/10 comes from nine PTAT copies and a
    VBE/R loop over 1.1 Mohm of rppd. The core's follower and cascode drains take their supply (vc) from an NMOS
    follower whose gate is vdd through 2 Mohm of rppd and 5 pF, a pole at 16 kHz, so the supply does not reach
-   them at 1 MHz. A small PMOS diode charges that gate during the supply ramp.
+   them at 1 MHz. A small PMOS diode charges that gate during the supply ramp. Q2's current in both halves
+   returns through vc, so unequal capacitor currents left a ripple on it that reached X. A 1 uA NMOS bleed on vc
+   lowers the follower's impedance enough to keep it quiet at the cutoff.
 
 clavik_shift
    Each line has an lv inverter on vddd and an hv latch with NMOS set and reset inputs and weak cross-coupled
@@ -33,9 +35,12 @@ clavik_shift
    vddd it blocks every set path and forces every latch low.
 
 clavik_split
-   Two matched PMOS level shifters lift the pin and vss by about 0.6 V. A 4:1 width ratio between them holds the
-   pin near 50 mV. The amplifier drives the NMOS sink directly and the PMOS source through a follower and a
-   translinear loop, with about 180 nA of quiescent current in each. NMOS replicas have their drains held at the
+   Two matched PMOS level shifters lift the pin and vss by about 0.6 V. A width ratio of 4 to 1.2 between them
+   holds the pin near 50 mV. The amplifier drives the NMOS sink directly and the PMOS source through a follower
+   and a translinear loop, with about 0.56 uA of quiescent current in each. That current sets the pair's gm at
+   the envelope floor, and with it the inductance that the pin shows to the bench's 2 pF (Cutoff with a signal
+   present). The Miller capacitor is 0.39 pF. The PMOS devices on gp are 1 um long and the NMOS mirror on gnm
+   2 um long, to hold their flicker noise. NMOS replicas have their drains held at the
    pin's voltage by a second amplifier, and PMOS replicas share the main device's cascode. Cascoded mirrors combine
    the copies into +i and -i for the halves and into two signed half-scale copies, i/2 into dtp and -i/2 into
    dtn, for the detector. No fixed current is taken from any copy, so the class-AB quiescent current cancels
@@ -56,10 +61,11 @@ clavik_env
 clavik_half and clavik_core
    Each half is the lossy log-domain integrator with Q1 to Q4 made of four separate unit npn13G2 each. Q1 and Q4
    sit on a rail that an eight-unit diode array lifts about 0.6 V above vss, so that the capacitor node X can be
-   sunk by I3 + I2. The capacitor is 15.8 pF of cap_cmim from X to the rail, drawn as two units of 102.6 by
-   51.3 um. An NMOS follower from Y supplies the base current of Q3 and Q4, so none is drawn from the I2 or I3
-   nodes. An NMOS diode as wide as the follower holds Q3's collector one VBE above X, and the Q2 and Q4 cascodes
-   take their gates from Y. A 96 fF capacitor on Y damps the I2 loop.
+   sunk by I3 + I2. The capacitor is 14.8 pF of cap_cmim from X to the rail, drawn as two units of 102.6 by
+   48.2 um, which centres the cutoff with a signal present between the corners. An NMOS follower from Y supplies
+   the base current of Q3 and Q4, so none is drawn from the I2 or I3 nodes. An NMOS diode as wide as the
+   follower holds Q3's collector one VBE above X, and the Q2 and Q4 cascodes take their gates from Y. A 96 fF
+   capacitor from Y to the rail, which Y follows, damps the I2 loop.
 
 clavik_sub
    A four-unit PMOS diode takes each of i4p and i4n, and one-unit copies give i4/4. One copy goes straight to
@@ -81,7 +87,7 @@ extracted netlist of clavik_core. Nothing else is changed in it.
 Figures of the sign-off run
 ---------------------------
 
-The sign-off run of commit 676534e in a fresh clone (`bash .ci/run`, which runs `signoff run
+The sign-off run of the netlists of commit 7bcad95 in a fresh clone (`bash .ci/run`, which runs `signoff run
 signoff/clavik.toml`) gave the figures below. clavik_core is extracted in every run, and the other blocks are
 schematics with estimated wire loads. signoff's own table marks every row as schematic, although the core in
 these runs is the extracted netlist that signoff/clavik.toml names (the half probes name its renumbered
@@ -96,54 +102,57 @@ are other draws than those of commits before af23b36 (Step samples at slow stopp
      - tt
      - Range over the corners and samples
    * - channel gain_db
-     - -0.015 dB
-     - -0.086 to 0.055 dB
-   * - ac f3db_khz
-     - 97.2 kHz
-     - 80.3 to 119.4 kHz
+     - -0.012 dB
+     - -0.079 to 0.056 dB
+   * - ac f3db_khz, at the floor
+     - 97.8 kHz
+     - 81.4 to 118.7 kHz
+   * - ac f3db_signal_khz, steady 2 uA, +16 uA and -16 uA
+     - 98.0, 96.7 and 95.8 kHz
+     - 79.3 to 119.8 kHz, missing 80 kHz at slow with -16 uA
    * - thd thd_db, without mismatch
-     - -56.6 dB
-     - -55.2 to -58.1 dB
+     - -63.5 dB
+     - -61.9 to -63.5 dB
    * - thd thd_db, five mismatch samples a corner (not in the sign-off run, see below)
-     - -29.7 to -42.4 dB
-     - -28.7 to -47.2 dB, failing -40 dB in some samples at every corner
+     - -31.5 to -52.7 dB
+     - -29.9 to -56.8 dB, failing -40 dB in some samples at every corner
    * - thd vce_max_v
-     - 0.983 V
+     - 0.982 V
      - 0.876 to 1.044 V
    * - noise input_rms_na
-     - 0.562 nA
-     - 0.531 to 0.609 nA
+     - 0.774 nA
+     - 0.669 to 0.920 nA
    * - step error_na, five samples a corner
-     - 656 to 3477 nA
-     - 618 to 3576 nA
+     - 1186 to 2890 nA
+     - 1186 to 2955 nA
    * - step_crest error_na
-     - 1513 nA
+     - 1454 nA
      - tt only
    * - supply output_rms_na, five samples a corner
-     - 67 to 79 nA (0.28 to 1.44 nA at the floor)
-     - 47 to 95 nA
+     - 67 to 82 nA (0.42 to 1.63 nA at the floor)
+     - 47 to 92 nA
    * - idle supply_ua
-     - 32.5 uA
+     - 36.8 uA
      - tt only
    * - idle off_ua, 20 us after en falls
-     - 0.101 uA
-     - 0.088 to 0.458 uA
+     - 0.150 uA
+     - 0.123 to 0.534 uA
    * - trim gain_db at c = -4 and +3
-     - 0.001 and -0.040 dB
+     - 0.002 and -0.034 dB
      - tt only
    * - start failures, vce_max_v
      - 0, 0.995 V
      - 0 at every corner, 0.915 to 1.044 V
    * - loops phase_margin_deg
-     - 51.7 deg
-     - 50.9 to 52.2 deg
+     - 49.5 deg
+     - 47.2 to 50.5 deg
 
 The supply figure counts every component within three signal frequencies of 1 MHz (Sidebands of the supply tone on
 the signal), so it is not comparable with the 1 MHz line alone that earlier runs gave.
 
 The sign-off run takes THD without mismatch, as the distortion row asks. With the kit's mismatch samples the
 channel fails -40 dB in some samples at tt, slow and fast (`signoff sim signoff/clavik.toml thd --corner CORNER
---samples 5` on f2b4cd7, extracted core), because without the balance calibration the halves' gain mismatch lets
+--samples 5` on 7bcad95, extracted core), because without the balance calibration the halves' gain mismatch lets
 the bias through to the output (thd_mismatch in signoff/pending).
 
 
@@ -249,37 +258,47 @@ Gain at full scale against the floor
    -0.19 dB. The core's share is the Early effect of Q4 against Q1: Q1's collector-emitter voltage rises by
    0.13 V from the floor to 25 uA while Q4's stays at 0.55 V. It is left in the drawn core.
 
-Cutoff of the core alone
-   Before the trimmed sum diode was widened, the core bench (`signoff run signoff/core.toml`, extracted) gave
-   the core's own cutoff, with ideal input currents, at 76.3, 91.7 and 111.4 kHz at slow, tt and fast, 6 %
-   under the channel's 97.7 kHz at tt with the same core. With the diode widened by 0.5 % the sign-off run of commit 14c3012 gives 75.98 kHz at slow and 110.9 kHz at fast. In the whole channel at tt the differential current that
-   the splitter and the detector deliver into the halves rises towards high frequency, by 1.0 % at 50 kHz,
-   3.2 % at 91.7 kHz and 13.5 % at 200 kHz over its value at 1 kHz, which lifts the channel's cutoff. The
-   capacitor was centred on the channel. With a spread of 1.46 from slow to fast, no centre holds both the
-   cutoff and the core_cutoff rows while that lift remains, so core_cutoff misses at slow.
-   Three attempts to close both rows follow, with the channel from `signoff sim signoff/clavik.toml ac` and the
-   core from `signoff run signoff/core.toml`, both with the extracted core. The lift is made in the splitter's
-   output pair. The input node's closed-loop impedance is inductive (about 29 + j21 kohm at 100 kHz), because
-   the Miller loop's second pole sits at the input node, at the output pair's gm over the input capacitance, and
-   at the floor the pair idles at about 0.2 uA. The output mirrors track their inputs within 0.2 % up to
-   200 kHz, and the detector adds about 1.2 % at 100 kHz.
+Cutoff with a signal present
+   The ac bench prints the cutoff at the envelope floor (row cutoff) and with steady inputs of 2 uA, +16 uA and
+   -16 uA (row cutoff_signal), each from .ac of I(outp) - I(outn) on the whole channel with the extracted core.
+   A steady input raises the hold to 1.25 times the input, so the halves carry I_b + i and I_b - i, 4.5 and
+   0.5 uA with 2 uA, 36 and 4 uA with 16 uA. `signoff sim signoff/clavik.toml ac --corner CORNER` gives:
 
-   1. Four times the class-AB idle current of the output pair cut the lift at 100 kHz to 1.4, 1.8 and 1.1 % at
-      tt, slow and fast, but the noise rose to 1.126 nA at tt, the regulator loop fell to 37.7 degrees at
-      -20 uA and the idle current rose to 35.6 uA.
-   2. Two and four times the main amplifier's tail raised the peak to 1.70 and 2.03, 1.5 and 2 times the Miller
-      capacitor raised the lift at 100 kHz to 5.3 and 6.5 %, and 300 or 600 kohm in series with it left 3.7 and
-      3.5 %.
-   3. With the idle current at four times, the core was centred by narrowing the trimmed sum diode, which scales
-      I2 and I3 together. At 18.6 um the core gave 80.66, 97.42 and 119.09 kHz but the channel 121.85 kHz at
-      fast. At 19.1 um the channel gave 80.63, 97.30 and 118.85 kHz and the core 79.05 kHz at slow. The channel
-      sat 2.1 to 2.3 % above the core at every corner, about half of it the lift that remained. The other half
-      was not found: inside the channel at slow the core's own output has its cutoff at 82.8 kHz, against
-      80.7 kHz on its bench.
+   .. list-table::
+      :header-rows: 1
 
-   None was kept, so the splitter and the diode are as before and core_cutoff stands at 76.28 kHz at slow. A fix
-   within the noise row needs the input node's pole raised without more idle current in the copies that feed
-   the halves, for example a separate input pair with its own small copies.
+      * - Corner
+        - Floor
+        - 2 uA
+        - +16 uA
+        - -16 uA
+      * - slow
+        - 81.43 kHz
+        - 81.25 kHz
+        - 80.19 kHz
+        - 79.35 kHz
+      * - tt
+        - 97.77 kHz
+        - 98.00 kHz
+        - 96.69 kHz
+        - 95.80 kHz
+      * - fast
+        - 118.69 kHz
+        - 119.84 kHz
+        - 118.40 kHz
+        - 117.40 kHz
+
+   The passives alone spread the cutoff by 1.46 from slow to fast, and the window allows 1.5, so every
+   dependence on the envelope has to stay within about 2.5 % at each corner. Over the four cases the channel
+   spans 1.51 (119.84 kHz at fast with 2 uA over 79.35 kHz at slow with -16 uA), and the row misses at slow by
+   0.8 %. Decks that are not kept in the project split the rest, on the same circuit before its capacitor units
+   were resized: a copy of the top cell with 0 V sources between the splitter and the core, and a copy of the
+   core bench with the halves' input currents set to the same levels. The current that the splitter delivers into the halves rises by 0.72, 0.52
+   and 0.39 % at 100 kHz over its value at 1 kHz at the floor (slow, tt, fast) and by 1.00, 0.69 and 0.45 %
+   with +16 uA, where the NMOS sink works in triode at the 50 mV pin. The core's own cutoff inside the channel
+   falls by 1.7 % at slow with -16 uA and rises by 1.3 % at fast with 2 uA against its value at the floor,
+   while with ideal input currents at the same levels it moves by 0.3 to 0.5 %. That difference lies in the
+   core's surroundings in the channel and is not traced yet.
 
 Crossings
    `make crossings` runs the ac, noise, idle and thd benches at four crossings of the specification's ranges
@@ -619,6 +638,50 @@ Untrimmed cutoff of 120.08 kHz at fast (extracted core).
    The trimmed sum diode is now 0.5 % wider than its copies, which lowers I3 and I2 together, and the ac bench
    gives 80.38 and 119.45 kHz at slow and fast. The margins are under 0.5 % at both ends.
 
+Cutoff under 80 kHz at slow once a signal raises the envelope (extracted core).
+   The ac bench ran at the envelope floor only, and the channel and trim benches take the gain at 10 kHz, so no
+   bench saw the cutoff with a signal present. With steady inputs of 2 uA and +-16 uA the cutoff at slow was
+   77.05, 76.15 and 74.53 kHz against 80.35 kHz at the floor, and it fell by 4 to 8 % at every corner. At the
+   floor the splitter's output pair idled near 0.2 uA, so the pin's closed-loop impedance was inductive (about
+   29 + j21 kohm at 100 kHz at tt) and, with the bench's 2 pF, lifted the current into the halves by 4.83, 3.87
+   and 3.14 % at 100 kHz (slow, tt, fast). A signal raised the pair's current and removed the lift, and the
+   channel fell back to the core's own cutoff, which itself fell by about 2 % when the halves were unequal. The
+   cutoff was centred on the floor alone, with the core 6 % lower (core_cutoff missed at 75.96 kHz at slow).
+   Earlier tries at the core_cutoff row had raised the pair's idle current four times (noise 1.126 nA at tt,
+   regulator loop 37.7 degrees), changed the main amplifier's tail and the Miller capacitor (the lift stayed at
+   3.5 % or more) and centred the core through the trimmed sum diode (the channel then left the window at
+   fast). The ac bench now prints the cutoff with steady inputs of 2 uA, +16 uA and -16 uA, held to 80 to
+   120 kHz by the row cutoff_signal. Three attempts followed, each measured with the extracted core:
+
+   1. A matched pole at the halves' inputs: 2.5 pF of cap_cmim from each splitter output to vss, where the
+      half's input diode puts a pole at I_half/(VT·C) that droops the floor and moves away with a signal. At tt
+      the floor came within 0.5 % of the signal cases, but the lift falls from slow to fast while VT rises, so
+      slow stayed 2.1 % under-corrected and fast 2.5 % over-corrected (77.61 to 74.66 kHz at slow, 114.84 to
+      109.93 kHz at fast, a span of 1.54). The step error without mismatch rose from 89 to 100 nA to 153 to
+      179 nA and THD at 0.5 uA peak from -57.7 to -54.9 dB at tt. Not kept.
+   2. The core's own spread. Extraction put about 30 fF between the Q3 collector of one half and the collectors
+      of the other, and charge coupled into c3 passes through Q3 into X, scaled by the ratio of the half
+      currents. Q2's current in both halves returns through vc, whose follower ran at about 0.6 uA, so unequal
+      capacitor currents left a ripple on vc that reached X. The trunk order now keeps each c3 between its own
+      half's c2 and c4 with vdd between the halves, XK returns to the rail that Y follows, and a 1 uA bleed
+      holds vc. The core bench's spread over the floor and three unequal levels fell from 1.8, 2.0 and 2.3 % to
+      0.31, 0.32 and 0.52 % (slow, tt, fast), and the channel rose by 0.4 to 0.6 % at every level. Capacitor
+      bottom plates on vss gave 0.1 to 0.5 % on the core bench, but in the channel the rail carries common-mode
+      current and the cutoff fell to 40.5 kHz with -16 uA at slow, so the plates stay on the rail. Kept.
+   3. The splitter at a higher floor gm: the class-AB idle current 2.84 times (0.56 uA), the Miller capacitor
+      from 0.73 to 0.39 pF, the main amplifier's tail to 0.5 uA and the regulator's to 0.3 uA, and the PMOS
+      devices on gp 1 um long and the NMOS mirror on gnm 2 um long against flicker noise. The floor lift at
+      100 kHz fell to 0.72, 0.52 and 0.39 % and the +16 uA lift from 1.88, 1.54 and 1.18 % to 1.00, 0.69 and
+      0.45 %. Noise rose to 0.673, 0.777 and 0.922 nA (slow, tt, fast), the splitter's main loop fell to
+      47.2 degrees at fast and the idle current rose by 3.4 uA. Kept.
+
+   With 2 and 3 the channel spanned 74.77 to 112.74 kHz (1.508) before centring. Narrowing the trimmed sum diode
+   to 18.84 um, which scales I2 and I3 together, moved slow by 5.2 % and fast by 6.2 % and widened the span to
+   1.52, so it was not kept. Each capacitor unit is now 102.6 by 48.2 um in place of 51.3 um, which moves every
+   cutoff by 6.3 %: 79.35 to 81.43 kHz at slow and 117.40 to 119.84 kHz at fast, so cutoff_signal still misses
+   at slow by 0.8 % and stays listed with that figure. The core bench now gives 81.06 and 118.41 kHz at slow and
+   fast, so core_cutoff is met.
+
 Open points
 -----------
 
@@ -757,54 +820,67 @@ time. The landed commit's run shared the machine with other simulations.
      - b5f98a2 tt, slow, fast
      - ddf8106 tt, slow, fast
      - 676534e tt, slow, fast
+     - 7bcad95 tt, slow, fast
    * - channel
      - 4.0, 4.5, 4.5
      - 1.6, 1.6, 1.6
      - 1.7, 1.9, 1.7
+     - 2.0, 2.0, 1.9
    * - ac
      - 0.5, 0.5, 0.5
      - 0.5, 0.4, 0.5
      - 0.5, 0.5, 0.3
+     - 2.0, 2.2, 2.0 (four operating points and sweeps)
    * - thd
      - 2.2, 2.2, 2.3
      - 0.9, 0.9, 1.0
      - 1.0, 1.1, 1.1
+     - 0.9, 1.0, 1.1
    * - step (five samples)
      - 14.0, 12.8, 13.9
      - 5.0, 5.2, 5.2
      - 5.1, 5.2, 4.5
+     - 4.6, 5.5, 6.7
    * - step_crest
      - 3.2 (tt only)
      - 1.0
+     - 1.1
      - 1.1
    * - noise
      - 0.8, 0.8, 0.8
      - 0.6, 0.6, 0.5
      - 0.5, 0.6, 0.4
+     - 1.0, 0.9, 0.5
    * - supply (five samples)
      - 26.4, 28.5, 21.4
      - 7.5, 7.2, 6.5
      - 6.0, 6.3, 5.8
+     - 5.2, 6.6, 8.3
    * - idle
      - 1.7 (tt only)
      - 0.6
      - 0.5, 0.6, 0.5 (every corner)
+     - 0.9, 1.0, 0.9
    * - trim
      - 2.9 (tt only)
      - 1.0
      - 1.2
+     - 1.1
    * - loops
      - 7.2, 7.0, 6.4
      - 1.9, 2.0, 12.4
      - 1.6, 1.5, 4.7
+     - 1.7, 1.7, 4.2
    * - start
      - 7.4, 5.5, 5.4
      - 3.3, 3.1, 3.1
      - 2.9, 3.3, 2.8
+     - 3.2, 3.4, 3.0
    * - sum of the spec runs
      - 187 min
      - 76 min
      - 65 min
+     - 77 min
 
 At fast the loop decks that started from the operating point still fell back to gmin stepping and took 2.6
 times as long as a cold start (45 against 17 s for one deck). The first deck at a corner therefore decides:
@@ -850,3 +926,10 @@ third is not reached (ci_time in signoff/pending). The longest deck of that run 
 (4.7 minutes, two decks at a time), and the start bench took 2.8 to 3.3 minutes a corner, against 5.5 to 5.7
 for 63aebc0 alone.
 
+
+The fourth column comes from the sign-off run of the netlists of 7bcad95 in a fresh clone, which took 3572 CPU
+seconds (59.5 minutes) and 12.6 minutes on 8 cores, with other simulations sharing the machine. The ac
+bench now solves four operating points with a sweep each, about 95 s of CPU time a corner alone, and the
+longest deck was the supply bench's slowest sample at fast (1.7 minutes) or the loop bench at fast (4.2
+minutes, two decks at a time). The same clone of d414d4f, with the old splitter and core, had taken 4243 CPU
+seconds an hour earlier with the machine under heavier load, so the two are not compared.

@@ -6,7 +6,7 @@ specification and the plan. They worked concrete cases by hand and reported only
 A second review of the plan added the cases C1 to C4. The first whole channel was then read as netlists and run
 at tt, which gave the findings 9 to 14, and the plan revised after them was reviewed once more, which gave the
 findings 15 to 19. The landed channel with its core drawn was run whole and read, which gave the findings 20 to 28,
-and the revised budgets were reviewed by hand, which gave the findings 29 to 33. The table gives each failing case, its severity, the fix and the test or run that covers it.
+and the revised budgets were reviewed by hand, which gave the findings 29 to 33. A run of the channel with a signal present gave finding 34. The table gives each failing case, its severity, the fix and the test or run that covers it.
 "Run" states whether that test has been run on the current circuit, and in which run.
 
 .. list-table::
@@ -212,7 +212,7 @@ and the revised budgets were reviewed by hand, which gave the findings 29 to 33.
      - Load the core with clavik_sub's input devices and feed each half the channel's bias; raise the
        splitter's input pole.
      - core_cutoff in signoff/core.toml
-     - Run on ddf8106: 75.98 kHz at slow. Not mended; listed.
+     - Mended with the splitter's lift (row 34): the core bench, extracted, gives 81.06 to 118.41 kHz.
    * - 26
      - In every mismatch draw the held run sits 2.3 to 3.3 uA below zero, so a part of the leak has one sign.
      - Major
@@ -279,6 +279,12 @@ and the revised budgets were reviewed by hand, which gave the findings 29 to 33.
        runs as make targets.
      - the time of each landing's CI in the design notes
      - The baseline ran once beside the work (36 minutes on 8 cores); the landing's run is in the design notes.
+   * - 34
+     - With 2 uA or +-16 uA steady the cutoff fell 4 to 8 %, to 74.53 kHz at slow.
+     - Minor
+     - Splitter gm at the floor raised, core coupling cut, capacitor recentred.
+     - ac bench, row cutoff_signal
+     - 79.35 kHz at slow; listed.
    * - C1
      - Calibration can run before vdd is valid, and the wrong code is then held.
      - Serious

@@ -21,6 +21,12 @@ it contains:
 - one column of MOS devices, half P above the level of the array and half N with the shared follower bias MB
   below it, each device with its own substrate tie and each half's damping capacitor XK at the end of its column.
 
+The trunks and the collector tracks in the channels follow one order, in which the Q3 collector (c3) of each
+half lies between the Q2 and Q4 collectors of the same half and vdd separates the two halves. Charge coupled
+into c3 passes through Q3 into X, and from the other half it arrives scaled by the ratio of the half currents.
+With c3p and c3n side by side and next to c2n and c4p, about 30 fF of such coupling lowered the core's cutoff
+by up to 1.7 % when the halves were unequal. The order leaves under 2 fF.
+
 Every connection from the array and from the MOS column is a horizontal Metal3 wire to its trunk. The array's
 collector, base and emitter pins are taken to Metal2 stubs, which run vertically into the routing channel
 above or below their row and land on one Metal3 track for each net. The X tracks run on into the capacitor
@@ -60,11 +66,11 @@ Netlist changes for the layout
 
 The estimated wire loads (cparasitic) were removed from clavik_core.spice and clavik_half.spice, because the
 extracted netlist replaces them. The kit's DRC deck limits one MIM to 5,625 um\ :sup:`2`, so each half's
-102.6 um square capacitor is split into two units of 102.6 by 51.3 um (XC1, XC2), which keep the total area
-exactly. Two units rather than four keep the top-plate perimeter short: the model's perimeter term grows from
-16.4 to 24.6 fF per half, and the extracted fringe on X falls with it. No other size or connection was changed.
-The MOS devices are drawn with fingers (MS and MF eight of 10 um, MC4 six of 10 um), which netgen merges back
-into the schematic's single devices.
+14.8 pF is drawn as two units of 102.6 by 48.2 um (XC1, XC2). Two units rather than four keep the top-plate
+perimeter short, and the extracted fringe on X falls with it. The damping capacitor XK returns to the
+rail rather than to vss, because Y follows the rail. No other size or connection was changed. The MOS devices
+are drawn with fingers (MS and MF eight of 10 um, MC4 six of 10 um), which netgen merges back into the
+schematic's single devices.
 
 Extracted capacitance
 ---------------------
@@ -82,31 +88,31 @@ capacitor of the net:
      - To the other X
      - To signal nets
    * - X of half P (i3p)
-     - 62.3 fF
-     - 38.9 fF
-     - 15.5 fF
+     - 62.9 fF
+     - 38.6 fF
+     - 16.5 fF
      - 2.1 fF
      - 5.8 fF
    * - X of half N (i3n)
-     - 61.5 fF
-     - 36.3 fF
-     - 17.2 fF
+     - 62.1 fF
+     - 36.0 fF
+     - 18.1 fF
      - 2.1 fF
      - 5.9 fF
    * - Y of half P (i2p)
-     - 42.1 fF
-     - 21.9 fF
+     - 42.6 fF
+     - 20.4 fF
+     - 0.9 fF
      -
-     -
-     - 20.3 fF
+     - 21.3 fF
    * - Y of half N (i2n)
-     - 41.3 fF
-     - 21.2 fF
+     - 41.4 fF
+     - 20.4 fF
+     - 0.9 fF
      -
-     -
-     - 20.1 fF
+     - 20.2 fF
 
-X carries 0.39 % of its 15.79 pF. Most of it is the fringe of the top plates and the X bus in the capacitor
+X carries 0.42 % of its 14.84 pF. Most of it is the fringe of the top plates and the X bus in the capacitor
 channel. Note that capacitance on Y lowers the cutoff as much as capacitance on X, because the I2 loop holds Q3
 at I2 and Y follows X, so the charge for Y is taken from X. With 100 fF added on each X the core bench at tt
 fell by 0.61 %, and with 100 fF on each Y by 0.76 %.
@@ -131,19 +137,17 @@ level of the subtractor's input diodes.
      - tt
      - fast
    * - extracted (`signoff run signoff/core.toml`)
-     - 76.28 kHz
-     - 91.69 kHz
-     - 111.44 kHz
+     - 81.06 kHz
+     - 97.42 kHz
+     - 118.41 kHz
    * - schematic (`signoff sim signoff/core.toml core --schematic`)
-     - 76.64 kHz
-     - 92.20 kHz
-     - 112.19 kHz
+     - 81.09 kHz
+     - 97.51 kHz
+     - 118.59 kHz
 
-The row misses 80 kHz at slow. The cause is in the circuit, not in the layout (see Cutoff of the core alone in
-the design notes).
+The extracted figures come from the sign-off run of the netlists of 7bcad95, and the row is met.
 
-The channel with the extracted core, without mismatch (`signoff sim signoff/clavik.toml BENCH --corner C
---samples 0`):
+The channel with the extracted core, without mismatch, in the same run:
 
 .. list-table::
    :header-rows: 1
@@ -153,29 +157,25 @@ The channel with the extracted core, without mismatch (`signoff sim signoff/clav
      - tt
      - fast
    * - ac.f3db_khz
-     - 80.60
-     - 97.35
-     - 118.33
+     - 81.43
+     - 97.77
+     - 118.69
    * - noise.input_rms_na
-     -
-     - 0.548 nA
-     -
+     - 0.669 nA
+     - 0.774 nA
+     - 0.920 nA
    * - thd.thd_db
-     -
-     - -57.05 dB
-     -
+     - -62.85 dB
+     - -63.51 dB
+     - -61.93 dB
    * - thd.vce_max_v
-     -
-     - 0.985 V
-     -
+     - 1.044 V
+     - 0.982 V
+     - 0.876 V
    * - loops.phase_margin_deg
-     -
-     - 50.17 deg
-     -
-
-The schematic with wire loads gave 80.8, 97.7 and 119.0 kHz and 0.548 nA before the layout, so the drawn core
-costs 0.2 to 0.6 % of the channel's cutoff and nothing measurable in noise (the core's share is 0.116 nA). Each ac
-run took about 70 s of CPU time, the noise run 121 s and the thd run 208 s.
+     - 50.51 deg
+     - 49.53 deg
+     - 47.18 deg
 
 Traps of the kit
 ----------------
