@@ -314,37 +314,43 @@ Crossings
         - fast, hot, 3.0 V
         - wcs, ff, 105 C
         - bcs, ss, -20 C
-      * - ac.f3db_khz
-        - 81.1
-        - 119.4
-        - 78.1
-        - 123.1
+      * - ac.f3db_khz, at the floor
+        - 82.1
+        - 117.6
+        - 78.5
+        - 122.2
+      * - ac.f3db_signal_khz, 2 uA, +16 uA, -16 uA
+        - 82.0, 80.8, 80.1
+        - 118.9, 117.3, 116.2
+        - 79.1, 77.7, 77.3
+        - 122.3, 121.2, 119.5
       * - noise.input_rms_na
-        - 0.545
-        - 0.597
-        - 0.593
-        - 0.544
+        - 0.699
+        - 0.889
+        - 0.833
+        - 0.730
       * - idle.supply_ua
-        - 28.8
-        - 37.8
-        - 31.5
-        - 34.5
+        - 32.1
+        - 44.1
+        - 36.6
+        - 38.5
       * - thd.thd_db
-        - -55.5
-        - -57.9
-        - -55.9
-        - -57.8
+        - -63.1
+        - -62.3
+        - -62.3
+        - -64.2
       * - thd.vce_max_v
         - 1.065 V
         - 0.840 V
         - 0.859 V
-        - 1.056 V
+        - 1.055 V
 
-   As the architecture foresaw, the untrimmed cutoff misses at the two crossings of passives against
-   temperature (78.1 and 123.1 kHz), where R·C spans more than the window. The trim's range of 0.81 to 1.25
-   covers both. At 3.6 V and -20 C the idle and thd benches first stopped with a time step too small at
-   11.4 us, as en rose, in Q10 of the I_cm reference. With the extracted core at selft=0 they run, and their
-   figures above come from those runs.
+   The figures come from `make crossings` on the netlists of 7bcad95. As the architecture foresaw, the
+   untrimmed cutoff misses at the two crossings of passives against temperature (78.5 and 122.2 kHz at the
+   floor), where R·C spans more than the window. The trim's range of 0.81 to 1.25 covers both. The idle current
+   at fast and hot with 3.0 V, 44.1 uA, is over the 40 uA that the specification states at typical, where it is
+   36.8 uA. At 3.6 V and -20 C the idle and thd benches first stopped with a time step too small at 11.4 us, as
+   en rose, in Q10 of the I_cm reference. With the extracted core at selft=0 they run.
 
 Design failures
 ---------------
