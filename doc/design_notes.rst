@@ -297,8 +297,14 @@ Cutoff with a signal present
    and 0.39 % at 100 kHz over its value at 1 kHz at the floor (slow, tt, fast) and by 1.00, 0.69 and 0.45 %
    with +16 uA, where the NMOS sink works in triode at the 50 mV pin. The core's own cutoff inside the channel
    falls by 1.7 % at slow with -16 uA and rises by 1.3 % at fast with 2 uA against its value at the floor,
-   while with ideal input currents at the same levels it moves by 0.3 to 0.5 %. That difference lies in the
-   core's surroundings in the channel and is not traced yet.
+   while with ideal input currents at the same levels it moves by 0.3 to 0.5 %. The difference is the
+   detector's common-mode current. With a steady input the hold sits where 1.25·\|i\| just reaches it, so the
+   hold loop and the excess copies pass 64 to 73 % of the signal into both I_b outputs at 100 kHz (3 to 11 % at
+   the floor). Unequal halves turn that common mode into a differential error, at slow through the shared rail
+   and the subtractor's input diodes, at fast inside the halves. With the detector's AC output blocked in a
+   diagnostic copy (1 H in series with each output) the core's cutoff inside the channel came within 0.5 % of
+   the floor at both corners and the span fell to 1.486. No design change that does so was found, because the
+   excess copies must pass a step within tens of nanoseconds.
 
 Crossings
    `make crossings` runs the ac, noise, idle and thd benches at four crossings of the specification's ranges
@@ -681,7 +687,10 @@ Cutoff under 80 kHz at slow once a signal raises the envelope (extracted core).
       0.45 %. Noise rose to 0.673, 0.777 and 0.922 nA (slow, tt, fast), the splitter's main loop fell to
       47.2 degrees at fast and the idle current rose by 3.4 uA. Kept.
 
-   With 2 and 3 the channel spanned 74.77 to 112.74 kHz (1.508) before centring. Narrowing the trimmed sum diode
+   With 2 and 3 the channel spanned 74.77 to 112.74 kHz (1.508) before centring. The rest was traced to the
+   detector's common-mode current (Cutoff with a signal present). Larger or longer excess copies, a larger hold
+   capacitor and a slower attack mirror were tried on it. The best, the attack mirror at 1/32, gave a span of
+   1.503 but slows the attack, so the step was not run on it and it was not kept. Narrowing the trimmed sum diode
    to 18.84 um, which scales I2 and I3 together, moved slow by 5.2 % and fast by 6.2 % and widened the span to
    1.52, so it was not kept. Each capacitor unit is now 102.6 by 48.2 um in place of 51.3 um, which moves every
    cutoff by 6.3 %: 79.35 to 81.43 kHz at slow and 117.40 to 119.84 kHz at fast, so cutoff_signal still misses
@@ -700,6 +709,9 @@ Open points
   edge.
 - The balance calibration is not built, so the step and supply rows with mismatch carry the halves' raw
   mismatch.
+- The cutoff with a steady input misses 80 kHz at slow by 0.8 % (79.35 kHz with -16 uA). The detector's
+  common-mode current into both halves holds it there, and a fix needs that current kept out of the halves
+  without slowing the excess copies, or the rail and the subtractor's inputs held actively.
 - The supply tone still reaches the signal through clavik_sub and clavik_bias (Sidebands of the supply tone on
   the signal), and the time step stop that the pace source works round is not found (Simulation cost).
 
