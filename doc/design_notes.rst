@@ -951,3 +951,8 @@ bench now solves four operating points with a sweep each, about 95 s of CPU time
 longest deck was the supply bench's slowest sample at fast (1.7 minutes) or the loop bench at fast (4.2
 minutes, two decks at a time). The same clone of d414d4f, with the old splitter and core, had taken 4243 CPU
 seconds an hour earlier with the machine under heavier load, so the two are not compared.
+
+The landing's own `.ci/run` of 79482b9 in a fresh clone, with the machine to itself, took 3966 CPU seconds
+(66.1 minutes) and 11.7 minutes on 8 cores and gave the same table. Its longest deck was the loop bench at fast
+(4.7 minutes, two decks at a time), then the start bench at slow (3.4 minutes). On 2 cores of the slower kind,
+at twice this machine's CPU time, the run would take about 66 minutes of wall time against the 100 allowed.
