@@ -955,4 +955,5 @@ seconds an hour earlier with the machine under heavier load, so the two are not 
 The landing's own `.ci/run` of 79482b9 in a fresh clone, with the machine to itself, took 3966 CPU seconds
 (66.1 minutes) and 11.7 minutes on 8 cores and gave the same table. Its longest deck was the loop bench at fast
 (4.7 minutes, two decks at a time), then the start bench at slow (3.4 minutes). On 2 cores of the slower kind,
-at twice this machine's CPU time, the run would take about 66 minutes of wall time against the 100 allowed.
+at 2.2 times this machine's CPU time (200 against 90 CPU minutes for the same budget), the run would take about
+73 minutes of wall time against the 100 allowed.
