@@ -956,4 +956,7 @@ The landing's own `.ci/run` of 79482b9 in a fresh clone, with the machine to its
 (66.1 minutes) and 11.7 minutes on 8 cores and gave the same table. Its longest deck was the loop bench at fast
 (4.7 minutes, two decks at a time), then the start bench at slow (3.4 minutes). On 2 cores of the slower kind,
 at 2.2 times this machine's CPU time (200 against 90 CPU minutes for the same budget), the run would take about
-73 minutes of wall time against the 100 allowed.
+73 minutes of wall time against the 100 allowed. Two later runs of the same netlists in fresh clones (bbd3832, the
+landed commit) took 5009 and 5452 CPU seconds, the second with no other simulation running and a longest deck of
+5.4 minutes (the loop bench at fast). At 5452 seconds the same estimate reaches 100 minutes, so the budget is not
+held with margin on this machine's drifting CPU times (ci_time in signoff/pending).
