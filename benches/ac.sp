@@ -15,7 +15,8 @@ let re_out = real(i(vsense_p) - i(vsense_n))
 let im_out = imag(i(vsense_p) - i(vsense_n))
 wrdata ac.dat re_out im_out
 
-* 2 uA, then +16 and -16 uA into the pin
+* 2 uA, +16 and -16 uA into the pin, then the small inputs -1, -0.5 and +1 uA, where the cutoff at the fast
+* corner peaks
 alter isteady dc = 2u
 op
 ac dec 40 1k 10Meg
@@ -34,4 +35,22 @@ ac dec 40 1k 10Meg
 let re_out = real(i(vsense_p) - i(vsense_n))
 let im_out = imag(i(vsense_p) - i(vsense_n))
 wrdata ac_-16u.dat re_out im_out
+alter isteady dc = -1u
+op
+ac dec 40 1k 10Meg
+let re_out = real(i(vsense_p) - i(vsense_n))
+let im_out = imag(i(vsense_p) - i(vsense_n))
+wrdata ac_-1u.dat re_out im_out
+alter isteady dc = -0.5u
+op
+ac dec 40 1k 10Meg
+let re_out = real(i(vsense_p) - i(vsense_n))
+let im_out = imag(i(vsense_p) - i(vsense_n))
+wrdata ac_-0.5u.dat re_out im_out
+alter isteady dc = 1u
+op
+ac dec 40 1k 10Meg
+let re_out = real(i(vsense_p) - i(vsense_n))
+let im_out = imag(i(vsense_p) - i(vsense_n))
+wrdata ac_1u.dat re_out im_out
 .endc

@@ -107,9 +107,10 @@ are other draws than those of commits before af23b36 (Step samples at slow stopp
    * - ac f3db_khz, at the floor
      - 97.8 kHz
      - 81.4 to 118.7 kHz
-   * - ac f3db_signal_khz, steady 2 uA, +16 uA and -16 uA
-     - 98.0, 96.7 and 95.8 kHz
-     - 79.3 to 119.8 kHz, missing 80 kHz at slow with -16 uA
+   * - ac f3db_signal_khz, steady 2 uA, +16 uA, -16 uA, -1 uA, -0.5 uA and +1 uA (``signoff sim`` of the ac
+       bench on the same netlists)
+     - 98.0, 96.7, 95.8, 98.6, 98.6 and 98.3 kHz
+     - 79.3 to 120.4 kHz, missing 80 kHz at slow with -16 uA and 120 kHz at fast with -1, -0.5 and +1 uA
    * - thd thd_db, without mismatch
      - -63.5 dB
      - -61.9 to -63.5 dB
@@ -259,10 +260,11 @@ Gain at full scale against the floor
    0.13 V from the floor to 25 uA while Q4's stays at 0.55 V. It is left in the drawn core.
 
 Cutoff with a signal present
-   The ac bench prints the cutoff at the envelope floor (row cutoff) and with steady inputs of 2 uA, +16 uA and
-   -16 uA (row cutoff_signal), each from .ac of I(outp) - I(outn) on the whole channel with the extracted core.
-   A steady input raises the hold to 1.25 times the input, so the halves carry I_b + i and I_b - i, 4.5 and
-   0.5 uA with 2 uA, 36 and 4 uA with 16 uA. `signoff sim signoff/clavik.toml ac --corner CORNER` gives:
+   The ac bench prints the cutoff at the envelope floor (row cutoff) and with steady inputs of 2 uA, +16 uA,
+   -16 uA, -1 uA, -0.5 uA and +1 uA (row cutoff_signal), each from .ac of I(outp) - I(outn) on the whole channel
+   with the extracted core. A steady input raises the hold to 1.25 times the input, so the halves carry I_b + i
+   and I_b - i, 2.25 and 0.25 uA with 1 uA, 4.5 and 0.5 uA with 2 uA, 36 and 4 uA with 16 uA. `signoff sim
+   signoff/clavik.toml ac --corner CORNER` gives, in kHz:
 
    .. list-table::
       :header-rows: 1
@@ -272,26 +274,39 @@ Cutoff with a signal present
         - 2 uA
         - +16 uA
         - -16 uA
+        - -1 uA
+        - -0.5 uA
+        - +1 uA
       * - slow
-        - 81.43 kHz
-        - 81.25 kHz
-        - 80.19 kHz
-        - 79.35 kHz
+        - 81.43
+        - 81.25
+        - 80.19
+        - 79.35
+        - 81.85
+        - 82.00
+        - 81.59
       * - tt
-        - 97.77 kHz
-        - 98.00 kHz
-        - 96.69 kHz
-        - 95.80 kHz
+        - 97.77
+        - 98.00
+        - 96.69
+        - 95.80
+        - 98.64
+        - 98.65
+        - 98.29
       * - fast
-        - 118.69 kHz
-        - 119.84 kHz
-        - 118.40 kHz
-        - 117.40 kHz
+        - 118.69
+        - 119.84
+        - 118.40
+        - 117.40
+        - 120.36
+        - 120.25
+        - 120.06
 
    The passives alone spread the cutoff by 1.46 from slow to fast, and the window allows 1.5, so every
-   dependence on the envelope has to stay within about 2.5 % at each corner. Over the four cases the channel
-   spans 1.51 (119.84 kHz at fast with 2 uA over 79.35 kHz at slow with -16 uA), and the row misses at slow by
-   0.8 %. Decks that are not kept in the project split the rest, on the same circuit before its capacitor units
+   dependence on the envelope has to stay within about 2.5 % at each corner. Over the seven cases the channel
+   spans 1.517 (120.36 kHz at fast with -1 uA over 79.35 kHz at slow with -16 uA), and the row misses at slow by
+   0.8 % and at fast by 0.3 %. Small inputs raise the cutoff at every corner, by up to 1.4 % at fast, and large
+   ones lower it. Decks that are not kept in the project split the rest, on the same circuit before its capacitor units
    were resized: a copy of the top cell with 0 V sources between the splitter and the core, and a copy of the
    core bench with the halves' input currents set to the same levels. The current that the splitter delivers into the halves rises by 0.72, 0.52
    and 0.39 % at 100 kHz over its value at 1 kHz at the floor (slow, tt, fast) and by 1.00, 0.69 and 0.45 %
@@ -696,6 +711,14 @@ Cutoff under 80 kHz at slow once a signal raises the envelope (extracted core).
    cutoff by 6.3 %: 79.35 to 81.43 kHz at slow and 117.40 to 119.84 kHz at fast, so cutoff_signal still misses
    at slow by 0.8 % and stays listed with that figure. The core bench now gives 81.06 and 118.41 kHz at slow and
    fast, so core_cutoff is met.
+
+Cutoff over 120 kHz at fast with a small input (extracted core).
+   The ac bench stepped 2 uA and +-16 uA only, and the cutoff at fast peaks between -2 and +2 uA. With -1 uA,
+   -0.5 uA and +1 uA steady the fast corner gave 120.36, 120.25 and 120.06 kHz against 118.69 kHz at the floor.
+   The capacitor units that centred the slow corner raised every cutoff by 6.3 % and left the fast floor 1.1 %
+   under 120 kHz, and a small input still raises the channel's pole at fast by up to 1.4 % through the
+   detector's common-mode current into halves at unequal levels (Cutoff with a signal present). The ac bench now
+   steps -1, -0.5 and +1 uA as well, under the row cutoff_signal.
 
 Open points
 -----------

@@ -280,11 +280,11 @@ and the revised budgets were reviewed by hand, which gave the findings 29 to 33.
      - the time of each landing's CI in the design notes
      - The baseline ran once beside the work (36 minutes on 8 cores); the landing's run is in the design notes.
    * - 34
-     - With 2 uA or +-16 uA steady the cutoff fell 4 to 8 %, to 74.53 kHz at slow.
+     - With 2 uA or +-16 uA steady the cutoff fell 4 to 8 %, to 74.53 kHz at slow; with -1 uA it rose over 120 kHz at fast.
      - Minor
      - Splitter gm at the floor raised, core coupling cut, capacitor recentred.
-     - ac bench, row cutoff_signal
-     - 79.35 kHz at slow; listed.
+     - ac bench with six steady inputs, row cutoff_signal
+     - 79.35 kHz at slow, 120.36 kHz at fast; listed.
    * - C1
      - Calibration can run before vdd is valid, and the wrong code is then held.
      - Serious

@@ -60,7 +60,7 @@ def channel(folder):
 
 
 # steady inputs of the ac bench, by the suffix of their tables
-STEADY_INPUTS = (("2u", "2u"), ("p16u", "16u"), ("m16u", "-16u"))
+STEADY_INPUTS = (("2u", "2u"), ("p16u", "16u"), ("m16u", "-16u"), ("m1u", "-1u"), ("m0p5u", "-0.5u"), ("p1u", "1u"))
 
 
 def response(folder, file):
@@ -74,7 +74,7 @@ def response(folder, file):
 
 def ac(folder):
     """Cutoff at the envelope floor, and with each steady input; f3db_signal_khz is printed for each input, so
-    the row judges all three."""
+    the row judges every one."""
     figures = response(folder, "ac.dat")
     for name, level in STEADY_INPUTS:
         steady = response(folder, f"ac_{level}.dat")

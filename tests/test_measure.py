@@ -265,7 +265,8 @@ def write_core_table(folder, corner, gain, file="core.dat"):
 
 
 def test_ac_bench_prints_each_steady_input_under_its_own_name_and_the_shared_one(tmp_path):
-    corners = {"ac.dat": 97e3, "ac_2u.dat": 93e3, "ac_16u.dat": 76e3, "ac_-16u.dat": 121e3}
+    corners = {"ac.dat": 97e3, "ac_2u.dat": 93e3, "ac_16u.dat": 76e3, "ac_-16u.dat": 121e3, "ac_-1u.dat": 119e3,
+               "ac_-0.5u.dat": 60e3, "ac_1u.dat": 130e3}
     for file, corner in corners.items():
         write_core_table(tmp_path, corner, 1.0 if file != "ac_-16u.dat" else 0.5, file)
     result = run_measure(tmp_path, "ac")
@@ -275,14 +276,19 @@ def test_ac_bench_prints_each_steady_input_under_its_own_name_and_the_shared_one
     assert figures["f3db_2u_khz"] == pytest.approx(93, rel=0.01)
     assert figures["f3db_p16u_khz"] == pytest.approx(76, rel=0.01)
     assert figures["f3db_m16u_khz"] == pytest.approx(121, rel=0.01)
+    assert figures["f3db_m1u_khz"] == pytest.approx(119, rel=0.01)
+    assert figures["f3db_m0p5u_khz"] == pytest.approx(60, rel=0.01)
+    assert figures["f3db_p1u_khz"] == pytest.approx(130, rel=0.01)
     assert figures["dc_gain_m16u_db"] == pytest.approx(-6.02, abs=0.01)
     shared = [float(line.split(" = ")[1]) for line in result.stdout.splitlines() if line.startswith("f3db_signal_khz = ")]
-    assert shared == pytest.approx([93, 76, 121], rel=0.01)
+    assert shared == pytest.approx([93, 76, 121, 119, 60, 130], rel=0.01)
 
 
-def test_ac_bench_fails_without_a_steady_input_table(tmp_path):
-    for file in ("ac.dat", "ac_2u.dat", "ac_16u.dat"):
-        write_core_table(tmp_path, 97e3, 1.0, file)
+@pytest.mark.parametrize("missing", ["ac_-16u.dat", "ac_1u.dat"])
+def test_ac_bench_fails_without_a_steady_input_table(tmp_path, missing):
+    for file in ("ac.dat", "ac_2u.dat", "ac_16u.dat", "ac_-16u.dat", "ac_-1u.dat", "ac_-0.5u.dat", "ac_1u.dat"):
+        if file != missing:
+            write_core_table(tmp_path, 97e3, 1.0, file)
     result = run_measure(tmp_path, "ac")
     assert result.returncode != 0 and " = " not in result.stdout
 

@@ -24,8 +24,9 @@ filter I_b + i and I_b - i, and a cascoded subtractor takes their difference, in
 
 The transfer is I(outp) - I(outn) = i_in / (1 + s/wc). Each output carries I_cm = 12.1 uA plus or minus half
 the filtered input, into 10 kohm and 2 pF. The cutoff fc = wc/2pi holds 80 to 120 kHz at the envelope floor.
-With a signal present it moves by up to 2.6 %, and at the slow corner it falls to 79.35 kHz with a steady
--16 uA input, which fails the 80 kHz limit (row cutoff_signal below).
+With a signal present it moves by up to 2.6 %. At the slow corner it falls to 79.35 kHz with a steady -16 uA
+input, under the 80 kHz limit, and at the fast corner it rises to 120.36 kHz with a steady -1 uA input, over the
+120 kHz limit, so row cutoff_signal fails at both corners.
 
 ## Results
 
@@ -37,7 +38,9 @@ each. The supply row counts every component within 30 kHz of the 1 MHz tone, the
 included. The THD rows are taken without mismatch. With five mismatch samples a corner the THD is -29.9 to
 -56.8 dB and fails -40 dB in some samples at tt, slow and fast, because the balance calibration is not built
 (thd_mismatch in signoff/pending). The cutoff row is at the envelope floor, and cutoff_signal gives the cutoff
-with steady inputs of 2 uA and +-16 uA. The drawn core's own cutoff (`signoff run signoff/core.toml` in the same
+with steady inputs of 2 uA, +-16 uA, -1 uA, -0.5 uA and +1 uA; its row comes from `signoff sim
+signoff/clavik.toml ac --corner CORNER` at tt, slow and fast on the same netlists, which fails at slow with
+-16 uA and at fast with -1, -0.5 and +1 uA. The drawn core's own cutoff (`signoff run signoff/core.toml` in the same
 run, extracted) is 81.06 kHz at slow and 118.41 kHz at fast, within 80 to 120 kHz, and the core passes DRC and
 LVS. The whole of `.ci/run` took 12.6 minutes on 8 cores and 60 CPU minutes (design notes, Simulation cost).
 
@@ -65,7 +68,7 @@ LVS. The whole of `.ci/run` took 12.6 minutes on 8 cores and 60 CPU minutes (des
 | violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
 | channel gain at 10 kHz, 2 uA peak, at the trim codes -4 and +3 | at least -1, at most 1 | -0.033644 | dB | tt | -0.033644 | 0.002392 | met on the schematic |
 | output error for a 200 nA to 20 uA step at the crest against a held 20 uA bias | at most 200 | 1453.8 | nA | tt | 1453.8 | 1453.8 | missed on the schematic |
-| -3 dB frequency, untrimmed, core extracted, with steady inputs of 2 uA, +16 uA and -16 uA | at least 80, at most 120 | 79.348 | kHz | slow | 79.348 | 119.84 | missed on the schematic |
+| -3 dB frequency, untrimmed, core extracted, with steady inputs of 2 uA, +16 uA, -16 uA, -1 uA, -0.5 uA and +1 uA | at least 80, at most 120 | 79.348 | kHz | slow | 79.348 | 120.36 | missed on the schematic |
 | supply current of vdd and vddd 20 us after en falls | at most 1 | 0.53376 | uA | fast | 0.12284 | 0.53376 | met on the schematic |
 
 ![Channel response at the envelope floor](doc/response.png)
