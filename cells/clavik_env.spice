@@ -37,8 +37,8 @@ xmcf cf cf vh vdd sg13_hv_pmos w=2u l=1u as=0.96p ad=0.96p ps=4.96u pd=4.96u $ f
 * comparison nodes: the diode from vdd takes the excess, the clamp to vss the deficit
 xmep dtp dtp vdd vdd sg13_hv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ short, little gate charge on the node
 xmen dtn dtn vdd vdd sg13_hv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ short, little gate charge on the node
-xmkp vss vq dtp vdd sg13_hv_pmos w=10u l=0.5u ng=2 as=1.9p ad=3.4p ps=10.76u pd=21.36u $ up to 20 ua at the opposite crest
-xmkn vss vq dtn vdd sg13_hv_pmos w=10u l=0.5u ng=2 as=1.9p ad=3.4p ps=10.76u pd=21.36u $ up to 20 ua at the opposite crest
+xmkp kp vq dtp vdd sg13_hv_pmos w=10u l=0.5u ng=2 as=1.9p ad=3.4p ps=10.76u pd=21.36u $ up to 20 ua at the opposite crest
+xmkn kn vq dtn vdd sg13_hv_pmos w=10u l=0.5u ng=2 as=1.9p ad=3.4p ps=10.76u pd=21.36u $ up to 20 ua at the opposite crest
 
 * excess copies, 2.5 times, into both outputs
 xmxpp bp dtp vdd vdd sg13_hv_pmos w=5u l=0.5u ng=5 as=2.4p ad=2.4p ps=10.96u pd=10.96u $ same finger as the diode
@@ -54,6 +54,22 @@ xmth atk ibe vss vss sg13_hv_nmos w=0.5u l=16u as=0.24p ad=0.24p ps=1.96u pd=1.9
 xmad atk atk vss vss sg13_hv_nmos w=8u l=2u ng=2 as=3.84p ad=3.84p ps=16.96u pd=16.96u $ attack mirror input
 xmav vh atk vss vss sg13_hv_nmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u $ an eighth
 
+* hold margin: each clamp's current returns through an nmos diode, and half of it is set against a threshold;
+* while the threshold wins, a 1/64 copy charges the hold. With a steady input the hold settles where the active
+* comparison node lacks 20 to 30 na of the input, so the excess diode carries a few na and the excess copies pass
+* little of the signal. At the floor each node lacks 0.4 of the floor less the pin's offset (about 45 na on the
+* n side at fast), more than the threshold needs, so the floor stays iref/5.
+xmkdp kp kp vss vss sg13_hv_nmos w=16u l=2u ng=4 as=7.68p ad=7.68p ps=32.96u pd=32.96u $ clamp return, up to 20 ua
+xmkdn kn kn vss vss sg13_hv_nmos w=16u l=2u ng=4 as=7.68p ad=7.68p ps=32.96u pd=32.96u $ clamp return, up to 20 ua
+xmkcp tp kp vss vss sg13_hv_nmos w=8u l=2u ng=2 as=3.84p ad=3.84p ps=16.96u pd=16.96u $ half the clamp current
+xmkcn tn kn vss vss sg13_hv_nmos w=8u l=2u ng=2 as=3.84p ad=3.84p ps=16.96u pd=16.96u $ half the clamp current
+xmtp tp pr vdd vdd sg13_hv_pmos w=16u l=1u ng=2 as=7.68p ad=7.68p ps=32.96u pd=32.96u $ threshold, about 130 releases, 25 to 36 na
+xmtn tn pr vdd vdd sg13_hv_pmos w=16u l=1u ng=2 as=7.68p ad=7.68p ps=32.96u pd=32.96u $ threshold, about 130 releases, 25 to 36 na
+xmdp tp tp vss vss sg13_hv_nmos w=32u l=8u ng=4 as=15.36p ad=15.36p ps=64.96u pd=64.96u $ takes what the threshold has over the clamp
+xmdn tn tn vss vss sg13_hv_nmos w=32u l=8u ng=4 as=15.36p ad=15.36p ps=64.96u pd=64.96u $ takes what the threshold has over the clamp
+xmvp vh tp vss vss sg13_hv_nmos w=0.5u l=8u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ 1/64 into the hold, slow against the signal
+xmvn vh tn vss vss sg13_hv_nmos w=0.5u l=8u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ 1/64 into the hold, slow against the signal
+
 * outputs
 xmbp bp vh vdd vdd sg13_hv_pmos w=300u l=2u ng=5 as=144p ad=144p ps=600.96u pd=600.96u $ five units
 xmbn bn vh vdd vdd sg13_hv_pmos w=300u l=2u ng=5 as=144p ad=144p ps=600.96u pd=600.96u $ five units
@@ -65,4 +81,6 @@ xcp3 cf vss cparasitic c=10f
 xcp4 vh vss cparasitic c=20f
 xcp5 atk vss cparasitic c=5f
 xcp6 vq vss cparasitic c=5f
+xcp7 tp vss cparasitic c=5f
+xcp8 tn vss cparasitic c=5f
 .ends clavik_env

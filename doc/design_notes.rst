@@ -53,8 +53,13 @@ clavik_env
    with the current in either direction. Copies of the diode at 2.5 times put the excess into both I_b outputs,
    which gives 1.25·\|i\| whenever it exceeds the hold. The hold node is 6 pF of cap_cmim to vdd with the gates
    of the output and sense devices. A quarter of each excess less a threshold of about 6 nA, scaled by 1/8 in an
-   NMOS mirror, charges it, and about 0.2 nA releases it (25 uA to 9 uA in 3 ms). The floor comparator takes one
-   output unit against iref/25 through a PMOS attack diode. Each I_b output is one device of five units. en_h
+   NMOS mirror, charges it, and about 0.2 nA releases it (25 uA to 9 uA in 3 ms). Each clamp's current returns
+   through an NMOS diode, and half of it is set against a threshold of about 130 release currents; while the
+   threshold wins, a 1/64 copy charges the hold as well. With a steady input the hold therefore settles where the
+   active comparison node lacks 20 to 30 nA of the input, so the excess copies carry a few nA and pass little of
+   the signal, as the plan's steady state asks (Cutoff over 120 kHz at fast with a small input). At the floor each
+   node lacks more than that (0.4 of the floor less the pin's offset, about 45 nA on the n side at fast), so the
+   floor stays iref/5. The floor comparator takes one output unit against iref/25 through a PMOS attack diode. Each I_b output is one device of five units. en_h
    low pulls the hold node, the floor node, both comparison nodes and the clamps' bias node vq to vdd, which turns
    every output and clamp off.
 
@@ -87,8 +92,8 @@ extracted netlist of clavik_core. Nothing else is changed in it.
 Figures of the sign-off run
 ---------------------------
 
-The sign-off run of the netlists of commit 7bcad95 in a fresh clone (`bash .ci/run`, which runs `signoff run
-signoff/clavik.toml`) gave the figures below. clavik_core is extracted in every run, and the other blocks are
+The sign-off run of the netlists with the hold margin in clavik_env (`signoff run signoff/clavik.toml`) gave the
+figures below. clavik_core is extracted in every run, and the other blocks are
 schematics with estimated wire loads. signoff's own table marks every row as schematic, although the core in
 these runs is the extracted netlist that signoff/clavik.toml names (the half probes name its renumbered
 devices). The start bench simulates the bias generator, the shifters, the standard-cell logic, the core and the
@@ -107,16 +112,15 @@ are other draws than those of commits before af23b36 (Step samples at slow stopp
    * - ac f3db_khz, at the floor
      - 97.8 kHz
      - 81.4 to 118.7 kHz
-   * - ac f3db_signal_khz, steady 2 uA, +16 uA, -16 uA, -1 uA, -0.5 uA and +1 uA (``signoff sim`` of the ac
-       bench on the same netlists)
-     - 98.0, 96.7, 95.8, 98.6, 98.6 and 98.3 kHz
-     - 79.3 to 120.4 kHz, missing 80 kHz at slow with -16 uA and 120 kHz at fast with -1, -0.5 and +1 uA
+   * - ac f3db_signal_khz, steady 2 uA, +16 uA, -16 uA, -1 uA, -0.5 uA and +1 uA
+     - 98.1, 97.7, 97.2, 98.6, 98.4 and 98.2 kHz
+     - 80.4 to 119.7 kHz
    * - thd thd_db, without mismatch
      - -63.5 dB
      - -61.9 to -63.5 dB
    * - thd thd_db, five mismatch samples a corner (not in the sign-off run, see below)
-     - -31.5 to -52.7 dB
-     - -29.9 to -56.8 dB, failing -40 dB in some samples at every corner
+     - -31.2 to -55.4 dB
+     - -29.5 to -57.3 dB, failing -40 dB in some samples at every corner
    * - thd vce_max_v
      - 0.982 V
      - 0.876 to 1.044 V
@@ -124,20 +128,20 @@ are other draws than those of commits before af23b36 (Step samples at slow stopp
      - 0.774 nA
      - 0.669 to 0.920 nA
    * - step error_na, five samples a corner
-     - 1186 to 2890 nA
-     - 1186 to 2955 nA
+     - 1354 to 2293 nA
+     - 1282 to 2313 nA
    * - step_crest error_na
      - 1454 nA
      - tt only
    * - supply output_rms_na, five samples a corner
-     - 67 to 82 nA (0.42 to 1.63 nA at the floor)
-     - 47 to 92 nA
+     - 64 to 81 nA (0.54 to 1.10 nA at the floor)
+     - 45 to 93 nA
    * - idle supply_ua
-     - 36.8 uA
+     - 36.9 uA
      - tt only
    * - idle off_ua, 20 us after en falls
-     - 0.150 uA
-     - 0.123 to 0.534 uA
+     - 0.151 uA
+     - 0.124 to 0.536 uA
    * - trim gain_db at c = -4 and +3
      - 0.002 and -0.034 dB
      - tt only
@@ -153,7 +157,7 @@ the signal), so it is not comparable with the 1 MHz line alone that earlier runs
 
 The sign-off run takes THD without mismatch, as the distortion row asks. With the kit's mismatch samples the
 channel fails -40 dB in some samples at tt, slow and fast (`signoff sim signoff/clavik.toml thd --corner CORNER
---samples 5` on 7bcad95, extracted core), because without the balance calibration the halves' gain mismatch lets
+--samples 5` with the hold margin in clavik_env, extracted core), because without the balance calibration the halves' gain mismatch lets
 the bias through to the output (thd_mismatch in signoff/pending).
 
 
@@ -262,9 +266,9 @@ Gain at full scale against the floor
 Cutoff with a signal present
    The ac bench prints the cutoff at the envelope floor (row cutoff) and with steady inputs of 2 uA, +16 uA,
    -16 uA, -1 uA, -0.5 uA and +1 uA (row cutoff_signal), each from .ac of I(outp) - I(outn) on the whole channel
-   with the extracted core. A steady input raises the hold to 1.25 times the input, so the halves carry I_b + i
-   and I_b - i, 2.25 and 0.25 uA with 1 uA, 4.5 and 0.5 uA with 2 uA, 36 and 4 uA with 16 uA. `signoff sim
-   signoff/clavik.toml ac --corner CORNER` gives, in kHz:
+   with the extracted core. A steady input raises the hold a little above 1.25 times the input, so the halves carry
+   I_b + i and I_b - i; at fast they carry 2.52 and 0.39 uA with -1 uA, 4.52 and 0.63 uA with 2 uA and 36.6 and
+   4.5 uA with -16 uA, with the pin's offset of about 50 nA and the hold margin. The sign-off run (Figures of the sign-off run) gives, in kHz:
 
    .. list-table::
       :header-rows: 1
@@ -279,47 +283,52 @@ Cutoff with a signal present
         - +1 uA
       * - slow
         - 81.43
-        - 81.25
-        - 80.19
-        - 79.35
-        - 81.85
-        - 82.00
-        - 81.59
+        - 81.33
+        - 81.02
+        - 80.42
+        - 81.90
+        - 81.93
+        - 81.53
       * - tt
-        - 97.77
-        - 98.00
-        - 96.69
-        - 95.80
+        - 97.76
+        - 98.07
+        - 97.73
+        - 97.15
         - 98.64
-        - 98.65
-        - 98.29
+        - 98.44
+        - 98.16
       * - fast
-        - 118.69
-        - 119.84
-        - 118.40
-        - 117.40
-        - 120.36
-        - 120.25
-        - 120.06
+        - 118.70
+        - 119.63
+        - 119.45
+        - 118.99
+        - 119.73
+        - 119.15
+        - 119.42
 
    The passives alone spread the cutoff by 1.46 from slow to fast, and the window allows 1.5, so every
    dependence on the envelope has to stay within about 2.5 % at each corner. Over the seven cases the channel
-   spans 1.517 (120.36 kHz at fast with -1 uA over 79.35 kHz at slow with -16 uA), and the row misses at slow by
-   0.8 % and at fast by 0.3 %. Small inputs raise the cutoff at every corner, by up to 1.4 % at fast, and large
-   ones lower it. Decks that are not kept in the project split the rest, on the same circuit before its capacitor units
-   were resized: a copy of the top cell with 0 V sources between the splitter and the core, and a copy of the
-   core bench with the halves' input currents set to the same levels. The current that the splitter delivers into the halves rises by 0.72, 0.52
-   and 0.39 % at 100 kHz over its value at 1 kHz at the floor (slow, tt, fast) and by 1.00, 0.69 and 0.45 %
-   with +16 uA, where the NMOS sink works in triode at the 50 mV pin. The core's own cutoff inside the channel
-   falls by 1.7 % at slow with -16 uA and rises by 1.3 % at fast with 2 uA against its value at the floor,
-   while with ideal input currents at the same levels it moves by 0.3 to 0.5 %. The difference is the
-   detector's common-mode current. With a steady input the hold sits where 1.25·\|i\| just reaches it, so the
-   hold loop and the excess copies pass 64 to 73 % of the signal into both I_b outputs at 100 kHz (3 to 11 % at
-   the floor). Unequal halves turn that common mode into a differential error, at slow through the shared rail
-   and the subtractor's input diodes, at fast inside the halves. With the detector's AC output blocked in a
-   diagnostic copy (1 H in series with each output) the core's cutoff inside the channel came within 0.5 % of
-   the floor at both corners and the span fell to 1.486. No design change that does so was found, because the
-   excess copies must pass a step within tens of nanoseconds.
+   spans 1.489 (119.73 kHz at fast with -1 uA over 80.42 kHz at slow with -16 uA), which leaves 0.2 % at fast
+   and 0.5 % at slow.
+
+   Copies of the top cell that are not kept in the project split what remains: 0 V sources between the
+   splitter, the detector and the core, and 1 MH in series with each detector output, which blocks its AC
+   current from 1 kHz up and passes its DC. They were run at fast and slow on the circuit with the first
+   floor-safe hold margin (threshold 13 um), with 20 points a decade.
+
+   * A steady input moves the detector's outputs with it, by about 1.07 times the input's change at 1 kHz,
+     where the hold loop follows, and by about 0.47 times at 100 kHz, where only the excess copies do. Both
+     halves take this current as common mode. Halves at unequal levels reject it imperfectly: on the core bench
+     at 0.5 and 2.6 uA, 0.4 % of a common-mode current reaches the difference at 1 kHz, all of it because I2P
+     stands 0.4 % above I2N at the balance code 128 (0.01 % with ideal equal I2 and I3), and 2 % reaches it in
+     quadrature at 100 kHz through the rail. As the common mode falls between 1 and 100 kHz, the response
+     normalised at 1 kHz rises: at fast with -1 uA the detector's current moved the cutoff from 118.1 to
+     119.9 kHz. The hold margin leaves the excess copies nearly off in steady state, which lowers the common mode
+     at 100 kHz, and its attack copy is slow, which lowers it at 1 kHz.
+   * At slow the drop with -16 uA comes from the splitter. Its output at 100 kHz stands 0.7 % above its 1 kHz
+     value at the floor, where the pin's closed-loop impedance is inductive against the bench's 2 pF, and 0.1 %
+     at -16 uA, where the NMOS sink carries the input. With the detector's current blocked the cutoff at slow
+     falls from 81.38 kHz at the floor to 80.27 kHz at -16 uA.
 
 Crossings
    `make crossings` runs the ac, noise, idle and thd benches at four crossings of the specification's ranges
@@ -340,11 +349,11 @@ Crossings
         - 117.6
         - 78.5
         - 122.2
-      * - ac.f3db_signal_khz, 2 uA, +16 uA, -16 uA
-        - 82.0, 80.8, 80.1
-        - 118.9, 117.3, 116.2
-        - 79.1, 77.7, 77.3
-        - 122.3, 121.2, 119.5
+      * - ac.f3db_signal_khz, the six steady inputs
+        - 81.1 to 82.6
+        - 117.9 to 118.6
+        - 78.6 to 79.2
+        - 120.8 to 123.1
       * - noise.input_rms_na
         - 0.699
         - 0.889
@@ -366,9 +375,11 @@ Crossings
         - 0.859 V
         - 1.055 V
 
-   The figures come from `make crossings` on the netlists of 7bcad95. As the architecture foresaw, the
-   untrimmed cutoff misses at the two crossings of passives against temperature (78.5 and 122.2 kHz at the
-   floor), where R·C spans more than the window. The trim's range of 0.81 to 1.25 covers both. The idle current
+   The ac rows come from `signoff sim benches/crossings.toml ac --corner CROSSING` on the circuit with the hold
+   margin (Cutoff over 120 kHz at fast with a small input), and the noise, idle and thd rows from `make
+   crossings` on the netlists of 7bcad95, before it. As the architecture foresaw, the untrimmed cutoff misses at
+   the two crossings of passives against temperature (78.5 and 122.2 kHz at the floor, 78.6 kHz with -16 uA and
+   123.1 kHz with -1 uA), where R·C spans more than the window. The trim's range of 0.81 to 1.25 covers both. The idle current
    at fast and hot with 3.0 V, 44.1 uA, is over the 40 uA that the specification states at typical, where it is
    36.8 uA. At 3.6 V and -20 C the idle and thd benches first stopped with a time step too small at 11.4 us, as
    en rose, in Q10 of the I_cm reference. With the extracted core at selft=0 they run.
@@ -709,8 +720,8 @@ Cutoff under 80 kHz at slow once a signal raises the envelope (extracted core).
    to 18.84 um, which scales I2 and I3 together, moved slow by 5.2 % and fast by 6.2 % and widened the span to
    1.52, so it was not kept. Each capacitor unit is now 102.6 by 48.2 um in place of 51.3 um, which moves every
    cutoff by 6.3 %: 79.35 to 81.43 kHz at slow and 117.40 to 119.84 kHz at fast, so cutoff_signal still misses
-   at slow by 0.8 % and stays listed with that figure. The core bench now gives 81.06 and 118.41 kHz at slow and
-   fast, so core_cutoff is met.
+   at slow by 0.8 %. The core bench now gives 81.06 and 118.41 kHz at slow and fast, so core_cutoff is met. The
+   hold margin of the next entry brought slow to 80.42 kHz, and cutoff_signal is met.
 
 Cutoff over 120 kHz at fast with a small input (extracted core).
    The ac bench stepped 2 uA and +-16 uA only, and the cutoff at fast peaks between -2 and +2 uA. With -1 uA,
@@ -718,7 +729,32 @@ Cutoff over 120 kHz at fast with a small input (extracted core).
    The capacitor units that centred the slow corner raised every cutoff by 6.3 % and left the fast floor 1.1 %
    under 120 kHz, and a small input still raises the channel's pole at fast by up to 1.4 % through the
    detector's common-mode current into halves at unequal levels (Cutoff with a signal present). The ac bench now
-   steps -1, -0.5 and +1 uA as well, under the row cutoff_signal.
+   steps -1, -0.5 and +1 uA as well, under the row cutoff_signal. Three attempts followed, each measured with the
+   ac bench on the extracted core:
+
+   1. A hold margin: each clamp's current returned through an NMOS diode, a quarter of it against a threshold of
+      3.3 release-diode currents, with a 1/40 attack copy into the hold. Fast gave 119.19 to 119.94 kHz and slow
+      80.92 to 81.65 kHz, but at fast the threshold beat the n-side comparison node's deficit at the floor (about
+      45 nA, because the pin's 50 mV offset across the bench's 1 Mohm feeds that node), so the floor bias rose
+      from 0.25 to 0.32 uA and the floor cutoff from 118.69 to 119.19 kHz. Not kept.
+   2. The balance DACs centred at code 128: one fine unit always to the n side of each, which nulls the 0.4 % by
+      which I2P stands above I2N and, on the core bench, the common-mode leak at unequal levels. Fast then gave
+      120.10 kHz with -1 uA and 120.09 kHz with 2 uA, and slow 79.20 kHz with -16 uA, worse than 79.35 kHz by more
+      than a tenth of that miss. Not kept.
+   3. The hold margin made safe at the floor: half of each clamp's current against a threshold from the release
+      line, with a 1/64 attack copy of a 32/8 um diode. Threshold widths of 13, 15, 16 and 18 um gave 120.08,
+      119.80, 119.73 and 119.70 kHz at fast, and from 18 um on the fast floor lifted (118.72, 118.76 and
+      118.91 kHz at 18, 20 and 22 um). At 16 um the sign-off run gives 118.70 to 119.73 kHz at fast and 80.42 to
+      81.93 kHz at slow, so cutoff_signal is met. The step error over five samples a corner is 1282 to 2313 nA
+      (was 1186 to 2955 nA), the supply tone 45.3 to 93.4 nA (was 47.2 to 91.7 nA), the crest step 1454.1 nA
+      (was 1453.8 nA), the idle current 36.88 uA (was 36.84 uA), the noise and the floor cutoff are unchanged,
+      and the least phase margin is 47.19 degrees. The new margin loop has 91 to 95 degrees at +-20 uA, or stays
+      under a gain of 1, and stays under -32 dB at the floor. Kept.
+
+   Also tried and not kept: a faster attack copy (1/16 or 1/32) gave 120.07 to 120.19 kHz at fast; half the
+   comparison nodes' class-AB bias gave 119.42 kHz at fast but 79.71 kHz at slow and a fast floor of 118.09 kHz;
+   5 or 20 uA more through the rail raised both ends and left the span at 1.506; a threshold taken from the hold
+   itself gave a second operating point with the hold at its maximum.
 
 Open points
 -----------

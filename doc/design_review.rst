@@ -282,9 +282,9 @@ and the revised budgets were reviewed by hand, which gave the findings 29 to 33.
    * - 34
      - With 2 uA or +-16 uA steady the cutoff fell 4 to 8 %, to 74.53 kHz at slow; with -1 uA it rose over 120 kHz at fast.
      - Minor
-     - Splitter gm at the floor raised, core coupling cut, capacitor recentred.
+     - Splitter gm at the floor raised, core coupling cut, capacitor recentred, hold margin so the excess copies rest.
      - ac bench with six steady inputs, row cutoff_signal
-     - 79.35 kHz at slow, 120.36 kHz at fast; listed.
+     - Met: 80.42 to 119.73 kHz.
    * - C1
      - Calibration can run before vdd is valid, and the wrong code is then held.
      - Serious

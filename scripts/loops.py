@@ -32,6 +32,7 @@ LOOPS = [
     ("core_follower", "clavik_half", [("xmf", 2), ("xmp", 0)], "driver", "xdut.xcore.xhalfp"),
     ("env_attack", "clavik_env", [("xmav", 0)], "driver", "xdut.xenv"),
     ("env_floor", "clavik_env", [("xmcf", 2)], "driver", "xdut.xenv"),
+    ("env_margin", "clavik_env", [("xmvp", 0), ("xmvn", 0)], "driver", "xdut.xenv"),
 ]
 
 # an extracted block is flat and its devices are renamed, so there a loop's terminals are found by their nets:

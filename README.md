@@ -24,52 +24,49 @@ filter I_b + i and I_b - i, and a cascoded subtractor takes their difference, in
 
 The transfer is I(outp) - I(outn) = i_in / (1 + s/wc). Each output carries I_cm = 12.1 uA plus or minus half
 the filtered input, into 10 kohm and 2 pF. The cutoff fc = wc/2pi holds 80 to 120 kHz at the envelope floor.
-With a signal present it moves by up to 2.6 %. At the slow corner it falls to 79.35 kHz with a steady -16 uA
-input, under the 80 kHz limit, and at the fast corner it rises to 120.36 kHz with a steady -1 uA input, over the
-120 kHz limit, so row cutoff_signal fails at both corners.
+With a steady input of -16 to +16 uA it moves by up to 1.3 % and stays within 80 to 120 kHz at every corner:
+80.42 kHz at the slow corner with -16 uA and 119.73 kHz at the fast corner with -1 uA (row cutoff_signal).
 
 ## Results
 
-The table is the spec/table.md of the sign-off run (`signoff run signoff/clavik.toml`, from `.ci/run`) of the
-netlists of commit 7bcad95 in a fresh clone. clavik_core is drawn and simulated from its extracted netlist in every
+The table is the spec/table.md of the sign-off run (`signoff run signoff/clavik.toml`) of the netlists with the
+hold margin in clavik_env. clavik_core is drawn and simulated from its extracted netlist in every
 row, and the other blocks are schematics with estimated wire loads. signoff's own status column reads "on the
 schematic" for every row. Rows that are not measured have no bench yet, and signoff/pending gives the reason for
 each. The supply row counts every component within 30 kHz of the 1 MHz tone, the sidebands on the signal
-included. The THD rows are taken without mismatch. With five mismatch samples a corner the THD is -29.9 to
--56.8 dB and fails -40 dB in some samples at tt, slow and fast, because the balance calibration is not built
+included. The THD rows are taken without mismatch. With five mismatch samples a corner the THD is -29.5 to
+-57.3 dB and fails -40 dB in some samples at tt, slow and fast, because the balance calibration is not built
 (thd_mismatch in signoff/pending). The cutoff row is at the envelope floor, and cutoff_signal gives the cutoff
-with steady inputs of 2 uA, +-16 uA, -1 uA, -0.5 uA and +1 uA; its row comes from `signoff sim
-signoff/clavik.toml ac --corner CORNER` at tt, slow and fast on the same netlists, which fails at slow with
--16 uA and at fast with -1, -0.5 and +1 uA. The drawn core's own cutoff (`signoff run signoff/core.toml` in the same
+with steady inputs of 2 uA, +-16 uA, -1 uA, -0.5 uA and +1 uA. The drawn core's own cutoff (`signoff run signoff/core.toml` in the same
 run, extracted) is 81.06 kHz at slow and 118.41 kHz at fast, within 80 to 120 kHz, and the core passes DRC and
 LVS. The whole of `.ci/run` took 12.6 minutes on 8 cores and 60 CPU minutes (design notes, Simulation cost).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| channel gain at 10 kHz, 2 uA peak, typical | at least -1, at most 1 | -0.011988 | dB | tt | -0.011988 | -0.011988 | met on the schematic |
-| channel gain at 10 kHz, 2 uA peak | at least -1, at most 1 | -0.079297 | dB | slow | -0.079297 | 0.055619 | met on the schematic |
-| -3 dB frequency, untrimmed, core extracted | at least 80, at most 120 | 118.69 | kHz | fast | 81.431 | 118.69 | met on the schematic |
-| THD at 10 kHz, 20 uA peak | at most -40 | -61.925 | dB | fast | -63.505 | -61.925 | met on the schematic |
-| output error for a 200 nA to 20 uA step against a held 20 uA bias, with mismatch | at most 200 | 2955.2 | nA | slow sample 5 | 1185.7 | 2955.2 | missed on the schematic |
-| input-referred noise over 100 kHz, envelope at its floor, core extracted | at most 1 | 0.92019 | nA | fast | 0.66882 | 0.92019 | met on the schematic |
-| differential output for 10 mV rms at 1 MHz on the supply, with mismatch | at most 10 | 91.739 | nA | slow sample 1 | 47.181 | 91.739 | missed on the schematic |
-| idle supply current | at most 40 | 36.841 | uA | tt | 36.841 | 36.841 | met on the schematic |
+| channel gain at 10 kHz, 2 uA peak, typical | at least -1, at most 1 | -0.011994 | dB | tt | -0.011994 | -0.011994 | met on the schematic |
+| channel gain at 10 kHz, 2 uA peak | at least -1, at most 1 | -0.079263 | dB | slow | -0.079263 | 0.055535 | met on the schematic |
+| -3 dB frequency, untrimmed, core extracted | at least 80, at most 120 | 118.7 | kHz | fast | 81.427 | 118.7 | met on the schematic |
+| THD at 10 kHz, 20 uA peak | at most -40 | -61.945 | dB | fast | -63.508 | -61.945 | met on the schematic |
+| output error for a 200 nA to 20 uA step against a held 20 uA bias, with mismatch | at most 200 | 2313.5 | nA | slow sample 2 | 1282 | 2313.5 | missed on the schematic |
+| input-referred noise over 100 kHz, envelope at its floor, core extracted | at most 1 | 0.92025 | nA | fast | 0.66842 | 0.92025 | met on the schematic |
+| differential output for 10 mV rms at 1 MHz on the supply, with mismatch | at most 10 | 93.391 | nA | slow sample 4 | 45.292 | 93.391 | missed on the schematic |
+| idle supply current | at most 40 | 36.882 | uA | tt | 36.882 | 36.882 | met on the schematic |
 | 20 uA peak sine over the noise at the envelope floor, on the model | at least 80 |  | dB |  |  |  | not measured |
 | cutoff error after trim, on the model | at most 5 |  | % |  |  |  | not measured (stretch) |
 | model against transistors, gain at 10 kHz | at most 0.5 |  | dB |  |  |  | not measured |
 | largest npn13G2 collector-emitter voltage over supply ramps and enable | at most 1.2 | 1.0443 | V | slow | 0.91538 | 1.0443 | met on the schematic |
 | largest npn13G2 collector-emitter voltage at full-scale input | at most 1.2 | 1.0435 | V | slow | 0.876 | 1.0435 | met on the schematic |
 | supply ramps and enable edges after which the bias did not start | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| least phase margin of every feedback loop, at the floor and at full scale | at least 45 | 47.18 | deg | fast | 47.18 | 50.51 | met on the schematic |
+| least phase margin of every feedback loop, at the floor and at full scale | at least 45 | 47.19 | deg | fast | 47.19 | 50.51 | met on the schematic |
 | self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
 | unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| channel gain at 10 kHz, 2 uA peak, at the trim codes -4 and +3 | at least -1, at most 1 | -0.033644 | dB | tt | -0.033644 | 0.002392 | met on the schematic |
-| output error for a 200 nA to 20 uA step at the crest against a held 20 uA bias | at most 200 | 1453.8 | nA | tt | 1453.8 | 1453.8 | missed on the schematic |
-| -3 dB frequency, untrimmed, core extracted, with steady inputs of 2 uA, +16 uA, -16 uA, -1 uA, -0.5 uA and +1 uA | at least 80, at most 120 | 79.348 | kHz | slow | 79.348 | 120.36 | missed on the schematic |
-| supply current of vdd and vddd 20 us after en falls | at most 1 | 0.53376 | uA | fast | 0.12284 | 0.53376 | met on the schematic |
+| channel gain at 10 kHz, 2 uA peak, at the trim codes -4 and +3 | at least -1, at most 1 | -0.033647 | dB | tt | -0.033647 | 0.0023799 | met on the schematic |
+| output error for a 200 nA to 20 uA step at the crest against a held 20 uA bias | at most 200 | 1454.1 | nA | tt | 1454.1 | 1454.1 | missed on the schematic |
+| -3 dB frequency, untrimmed, core extracted, with steady inputs of 2 uA, +16 uA, -16 uA, -1 uA, -0.5 uA and +1 uA | at least 80, at most 120 | 119.73 | kHz | fast | 80.419 | 119.73 | met on the schematic |
+| supply current of vdd and vddd 20 us after en falls | at most 1 | 0.53613 | uA | fast | 0.12386 | 0.53613 | met on the schematic |
 
 ![Channel response at the envelope floor](doc/response.png)
 
