@@ -92,8 +92,8 @@ extracted netlist of clavik_core. Nothing else is changed in it.
 Figures of the sign-off run
 ---------------------------
 
-The sign-off run of the netlists with the hold margin in clavik_env (`signoff run signoff/clavik.toml`) gave the
-figures below. clavik_core is extracted in every run, and the other blocks are
+The sign-off run of the netlists of commit ce49a7e in a fresh clone (`bash .ci/run`, which runs `signoff run
+signoff/clavik.toml`) gave the figures below. clavik_core is extracted in every run, and the other blocks are
 schematics with estimated wire loads. signoff's own table marks every row as schematic, although the core in
 these runs is the extracted netlist that signoff/clavik.toml names (the half probes name its renumbered
 devices). The start bench simulates the bias generator, the shifters, the standard-cell logic, the core and the
@@ -157,7 +157,7 @@ the signal), so it is not comparable with the 1 MHz line alone that earlier runs
 
 The sign-off run takes THD without mismatch, as the distortion row asks. With the kit's mismatch samples the
 channel fails -40 dB in some samples at tt, slow and fast (`signoff sim signoff/clavik.toml thd --corner CORNER
---samples 5` with the hold margin in clavik_env, extracted core), because without the balance calibration the halves' gain mismatch lets
+--samples 5` on ce49a7e, extracted core), because without the balance calibration the halves' gain mismatch lets
 the bias through to the output (thd_mismatch in signoff/pending).
 
 
@@ -375,8 +375,8 @@ Crossings
         - 0.859 V
         - 1.055 V
 
-   The ac rows come from `signoff sim benches/crossings.toml ac --corner CROSSING` on the circuit with the hold
-   margin (Cutoff over 120 kHz at fast with a small input), and the noise, idle and thd rows from `make
+   The ac rows come from `signoff sim benches/crossings.toml ac --corner CROSSING` on the netlists of ce49a7e,
+   with the hold margin (Cutoff over 120 kHz at fast with a small input), and the noise, idle and thd rows from `make
    crossings` on the netlists of 7bcad95, before it. As the architecture foresaw, the untrimmed cutoff misses at
    the two crossings of passives against temperature (78.5 and 122.2 kHz at the floor, 78.6 kHz with -16 uA and
    123.1 kHz with -1 uA), where R·C spans more than the window. The trim's range of 0.81 to 1.25 covers both. The idle current
@@ -898,66 +898,79 @@ time. The landed commit's run shared the machine with other simulations.
      - ddf8106 tt, slow, fast
      - 676534e tt, slow, fast
      - 7bcad95 tt, slow, fast
+     - ce49a7e tt, slow, fast
    * - channel
      - 4.0, 4.5, 4.5
      - 1.6, 1.6, 1.6
      - 1.7, 1.9, 1.7
      - 2.0, 2.0, 1.9
+     - 1.4, 1.4, 1.4
    * - ac
      - 0.5, 0.5, 0.5
      - 0.5, 0.4, 0.5
      - 0.5, 0.5, 0.3
      - 2.0, 2.2, 2.0 (four operating points and sweeps)
+     - 3.1, 3.0, 2.4 (seven)
    * - thd
      - 2.2, 2.2, 2.3
      - 0.9, 0.9, 1.0
      - 1.0, 1.1, 1.1
      - 0.9, 1.0, 1.1
+     - 0.9, 1.0, 0.8
    * - step (five samples)
      - 14.0, 12.8, 13.9
      - 5.0, 5.2, 5.2
      - 5.1, 5.2, 4.5
      - 4.6, 5.5, 6.7
+     - 4.6, 4.9, 4.5
    * - step_crest
      - 3.2 (tt only)
      - 1.0
      - 1.1
      - 1.1
+     - 0.9
    * - noise
      - 0.8, 0.8, 0.8
      - 0.6, 0.6, 0.5
      - 0.5, 0.6, 0.4
      - 1.0, 0.9, 0.5
+     - 0.6, 0.6, 0.5
    * - supply (five samples)
      - 26.4, 28.5, 21.4
      - 7.5, 7.2, 6.5
      - 6.0, 6.3, 5.8
      - 5.2, 6.6, 8.3
+     - 5.4, 5.2, 5.2
    * - idle
      - 1.7 (tt only)
      - 0.6
      - 0.5, 0.6, 0.5 (every corner)
      - 0.9, 1.0, 0.9
+     - 0.5, 0.6, 0.7
    * - trim
      - 2.9 (tt only)
      - 1.0
      - 1.2
      - 1.1
+     - 1.0
    * - loops
      - 7.2, 7.0, 6.4
      - 1.9, 2.0, 12.4
      - 1.6, 1.5, 4.7
      - 1.7, 1.7, 4.2
+     - 1.6, 1.6, 5.0 (24 decks)
    * - start
      - 7.4, 5.5, 5.4
      - 3.3, 3.1, 3.1
      - 2.9, 3.3, 2.8
      - 3.2, 3.4, 3.0
+     - 2.8, 3.0, 2.4
    * - sum of the spec runs
      - 187 min
      - 76 min
      - 65 min
      - 77 min
+     - 67 min
 
 At fast the loop decks that started from the operating point still fell back to gmin stepping and took 2.6
 times as long as a cold start (45 against 17 s for one deck). The first deck at a corner therefore decides:
@@ -1019,3 +1032,10 @@ at 2.2 times this machine's CPU time (200 against 90 CPU minutes for the same bu
 landed commit) took 5009 and 5452 CPU seconds, the second with no other simulation running and a longest deck of
 5.4 minutes (the loop bench at fast). At 5452 seconds the same estimate reaches 100 minutes, so the budget is not
 held with margin on this machine's drifting CPU times (ci_time in signoff/pending).
+
+The fifth column comes from the landing's own `.ci/run` of ce49a7e in a fresh clone, with the machine to
+itself, which took 4335 CPU seconds (72.2 minutes) and 13.0 minutes on 8 cores. The ac bench now solves seven
+operating points with a sweep each, and the loop bench takes the hold margin's loop as well (24 decks). The
+longest deck was the loop bench at fast (5.0 minutes, two decks at a time), then the ac bench at tt
+(3.1 minutes). At 2.2 times this machine's CPU time the run would take about 79 minutes on 2 cores of the slower
+kind against the 100 allowed.

@@ -29,8 +29,8 @@ With a steady input of -16 to +16 uA it moves by up to 1.3 % and stays within 80
 
 ## Results
 
-The table is the spec/table.md of the sign-off run (`signoff run signoff/clavik.toml`) of the netlists with the
-hold margin in clavik_env. clavik_core is drawn and simulated from its extracted netlist in every
+The table is the spec/table.md of the sign-off run (`signoff run signoff/clavik.toml`, from `.ci/run`) of the
+netlists of commit ce49a7e in a fresh clone. clavik_core is drawn and simulated from its extracted netlist in every
 row, and the other blocks are schematics with estimated wire loads. signoff's own status column reads "on the
 schematic" for every row. Rows that are not measured have no bench yet, and signoff/pending gives the reason for
 each. The supply row counts every component within 30 kHz of the 1 MHz tone, the sidebands on the signal
@@ -39,7 +39,7 @@ included. The THD rows are taken without mismatch. With five mismatch samples a 
 (thd_mismatch in signoff/pending). The cutoff row is at the envelope floor, and cutoff_signal gives the cutoff
 with steady inputs of 2 uA, +-16 uA, -1 uA, -0.5 uA and +1 uA. The drawn core's own cutoff (`signoff run signoff/core.toml` in the same
 run, extracted) is 81.06 kHz at slow and 118.41 kHz at fast, within 80 to 120 kHz, and the core passes DRC and
-LVS. The whole of `.ci/run` took 12.6 minutes on 8 cores and 60 CPU minutes (design notes, Simulation cost).
+LVS. The whole of `.ci/run` took 13.0 minutes on 8 cores and 72 CPU minutes (design notes, Simulation cost).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
