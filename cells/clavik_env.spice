@@ -56,9 +56,9 @@ xmav vh atk vss vss sg13_hv_nmos w=1u l=2u as=0.48p ad=0.48p ps=2.96u pd=2.96u $
 
 * hold margin: each clamp's current returns through an nmos diode, and half of it is set against a threshold;
 * while the threshold wins, a 1/64 copy charges the hold. With a steady input the hold settles where the active
-* comparison node lacks 20 to 30 na of the input, so the excess diode carries a few na and the excess copies pass
-* little of the signal. At the floor each node lacks 0.4 of the floor less the pin's offset (about 45 na on the
-* n side at fast), more than the threshold needs, so the floor stays iref/5.
+* node's clamp still carries about 30 na, and its excess diode about 11 na against 8 na at the floor (fast, -1 ua),
+* so the excess copies pass little of the signal. At the floor each node lacks 0.4 of the floor less the
+* pin's offset (about 45 na on the n side at fast), more than the threshold needs, so the floor stays iref/5.
 xmkdp kp kp vss vss sg13_hv_nmos w=16u l=2u ng=4 as=7.68p ad=7.68p ps=32.96u pd=32.96u $ clamp return, up to 20 ua
 xmkdn kn kn vss vss sg13_hv_nmos w=16u l=2u ng=4 as=7.68p ad=7.68p ps=32.96u pd=32.96u $ clamp return, up to 20 ua
 xmkcp tp kp vss vss sg13_hv_nmos w=8u l=2u ng=2 as=3.84p ad=3.84p ps=16.96u pd=16.96u $ half the clamp current
