@@ -67,8 +67,8 @@ xmtp tp pr vdd vdd sg13_hv_pmos w=16u l=1u ng=2 as=7.68p ad=7.68p ps=32.96u pd=3
 xmtn tn pr vdd vdd sg13_hv_pmos w=16u l=1u ng=2 as=7.68p ad=7.68p ps=32.96u pd=32.96u $ threshold, about 130 releases, 25 to 36 na
 xmdp tp tp vss vss sg13_hv_nmos w=32u l=8u ng=4 as=15.36p ad=15.36p ps=64.96u pd=64.96u $ takes what the threshold has over the clamp
 xmdn tn tn vss vss sg13_hv_nmos w=32u l=8u ng=4 as=15.36p ad=15.36p ps=64.96u pd=64.96u $ takes what the threshold has over the clamp
-xmvp vh tp vss vss sg13_hv_nmos w=0.5u l=8u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ 1/64 into the hold, slow against the signal
-xmvn vh tn vss vss sg13_hv_nmos w=0.5u l=8u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ 1/64 into the hold, slow against the signal
+xmvp vh tp vss vss sg13_hv_nmos w=0.5u l=8u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ 1/64 of the diode by size (1/86 as simulated at fast, -1 ua), slow against the signal
+xmvn vh tn vss vss sg13_hv_nmos w=0.5u l=8u as=0.24p ad=0.24p ps=1.96u pd=1.96u $ 1/64 of the diode by size (1/86 as simulated at fast, -1 ua), slow against the signal
 
 * outputs
 xmbp bp vh vdd vdd sg13_hv_pmos w=300u l=2u ng=5 as=144p ad=144p ps=600.96u pd=600.96u $ five units

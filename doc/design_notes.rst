@@ -55,7 +55,7 @@ clavik_env
    of the output and sense devices. A quarter of each excess less a threshold of about 6 nA, scaled by 1/8 in an
    NMOS mirror, charges it, and about 0.2 nA releases it (25 uA to 9 uA in 3 ms). Each clamp's current returns
    through an NMOS diode, and half of it is set against a threshold of about 130 release currents; while the
-   threshold wins, a 1/64 copy charges the hold as well. With a steady input the hold therefore settles where the
+   threshold wins, a copy of 1/64 by size (1/86 as simulated at fast) charges the hold as well. With a steady input the hold therefore settles where the
    active comparison node's clamp still carries about 30 nA and its excess diode about 11 nA, against 8 nA at the
    floor (fast, -1 uA), so the excess copies pass little of the signal, as the plan's steady state asks (Cutoff over 120 kHz at fast with a small input). At the floor each
    node lacks more than that (0.4 of the floor less the pin's offset, about 45 nA on the n side at fast), so the

@@ -24,7 +24,8 @@ filter I_b + i and I_b - i, and a cascoded subtractor takes their difference, in
 
 The transfer is I(outp) - I(outn) = i_in / (1 + s/wc). Each output carries I_cm = 12.1 uA plus or minus half
 the filtered input, into 10 kohm and 2 pF. The cutoff fc = wc/2pi holds 80 to 120 kHz at the envelope floor.
-With a steady input of -16 to +16 uA it moves by up to 1.3 % and stays within 80 to 120 kHz at every corner:
+With the ac bench's steady inputs (2 uA, +-16 uA, -1 uA, -0.5 uA and +1 uA) it moves by up to 1.3 % and stays
+within 80 to 120 kHz at every corner:
 80.42 kHz at the slow corner with -16 uA and 119.73 kHz at the fast corner with -1 uA (row cutoff_signal).
 
 ## Results
