@@ -10,47 +10,66 @@ isteady 0 source dc 0
 set wr_singlescale
 set wr_vecnames
 op
-ac dec 40 1k 10Meg
+ac dec 40 10 10Meg
 let re_out = real(i(vsense_p) - i(vsense_n))
 let im_out = imag(i(vsense_p) - i(vsense_n))
 wrdata ac.dat re_out im_out
 
-* 2 uA, +16 and -16 uA into the pin, then the small inputs -1, -0.5 and +1 uA, where the cutoff at the fast
-* corner peaks
+* 2 uA, +16 and -16 uA into the pin, then the small inputs -1, -0.5, +1, -1.5, -2 and -3 uA, where the cutoff
+* at the fast corner peaks; every sweep starts at 10 Hz, under the hold loop's bump at 1 to 5 kHz, so that each
+* cutoff is read against the flat low-frequency gain
 alter isteady dc = 2u
 op
-ac dec 40 1k 10Meg
+ac dec 40 10 10Meg
 let re_out = real(i(vsense_p) - i(vsense_n))
 let im_out = imag(i(vsense_p) - i(vsense_n))
 wrdata ac_2u.dat re_out im_out
 alter isteady dc = 16u
 op
-ac dec 40 1k 10Meg
+ac dec 40 10 10Meg
 let re_out = real(i(vsense_p) - i(vsense_n))
 let im_out = imag(i(vsense_p) - i(vsense_n))
 wrdata ac_16u.dat re_out im_out
 alter isteady dc = -16u
 op
-ac dec 40 1k 10Meg
+ac dec 40 10 10Meg
 let re_out = real(i(vsense_p) - i(vsense_n))
 let im_out = imag(i(vsense_p) - i(vsense_n))
 wrdata ac_-16u.dat re_out im_out
 alter isteady dc = -1u
 op
-ac dec 40 1k 10Meg
+ac dec 40 10 10Meg
 let re_out = real(i(vsense_p) - i(vsense_n))
 let im_out = imag(i(vsense_p) - i(vsense_n))
 wrdata ac_-1u.dat re_out im_out
 alter isteady dc = -0.5u
 op
-ac dec 40 1k 10Meg
+ac dec 40 10 10Meg
 let re_out = real(i(vsense_p) - i(vsense_n))
 let im_out = imag(i(vsense_p) - i(vsense_n))
 wrdata ac_-0.5u.dat re_out im_out
 alter isteady dc = 1u
 op
-ac dec 40 1k 10Meg
+ac dec 40 10 10Meg
 let re_out = real(i(vsense_p) - i(vsense_n))
 let im_out = imag(i(vsense_p) - i(vsense_n))
 wrdata ac_1u.dat re_out im_out
+alter isteady dc = -1.5u
+op
+ac dec 40 10 10Meg
+let re_out = real(i(vsense_p) - i(vsense_n))
+let im_out = imag(i(vsense_p) - i(vsense_n))
+wrdata ac_-1.5u.dat re_out im_out
+alter isteady dc = -2u
+op
+ac dec 40 10 10Meg
+let re_out = real(i(vsense_p) - i(vsense_n))
+let im_out = imag(i(vsense_p) - i(vsense_n))
+wrdata ac_-2u.dat re_out im_out
+alter isteady dc = -3u
+op
+ac dec 40 10 10Meg
+let re_out = real(i(vsense_p) - i(vsense_n))
+let im_out = imag(i(vsense_p) - i(vsense_n))
+wrdata ac_-3u.dat re_out im_out
 .endc

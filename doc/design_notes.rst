@@ -112,9 +112,10 @@ are other draws than those of commits before af23b36 (Step samples at slow stopp
    * - ac f3db_khz, at the floor
      - 97.8 kHz
      - 81.4 to 118.7 kHz
-   * - ac f3db_signal_khz, steady 2 uA, +16 uA, -16 uA, -1 uA, -0.5 uA and +1 uA
-     - 98.1, 97.7, 97.2, 98.6, 98.4 and 98.2 kHz
-     - 80.4 to 119.7 kHz
+   * - ac f3db_signal_khz, steady 2 uA, +16 uA, -16 uA, -1 uA, -0.5 uA, +1 uA, -1.5 uA, -2 uA and -3 uA,
+       from 10 Hz (`signoff sim` of the ac bench at each corner, not the sign-off run)
+     - 98.1, 97.7, 97.1, 98.7, 98.5, 98.1, 98.6, 98.5 and 98.3 kHz
+     - 80.4 to 120.4 kHz (missed at fast)
    * - thd thd_db, without mismatch
      - -63.5 dB
      - -61.9 to -63.5 dB
@@ -265,10 +266,12 @@ Gain at full scale against the floor
 
 Cutoff with a signal present
    The ac bench prints the cutoff at the envelope floor (row cutoff) and with steady inputs of 2 uA, +16 uA,
-   -16 uA, -1 uA, -0.5 uA and +1 uA (row cutoff_signal), each from .ac of I(outp) - I(outn) on the whole channel
-   with the extracted core. A steady input raises the hold a little above 1.25 times the input, so the halves carry
-   I_b + i and I_b - i; at fast they carry 2.52 and 0.39 uA with -1 uA, 4.52 and 0.63 uA with 2 uA and 36.6 and
-   4.5 uA with -16 uA, with the pin's offset of about 50 nA and the hold margin. The sign-off run (Figures of the sign-off run) gives, in kHz:
+   -16 uA, -1 uA, -0.5 uA, +1 uA, -1.5 uA, -2 uA and -3 uA (row cutoff_signal), each from .ac of I(outp) -
+   I(outn) on the whole channel with the extracted core, from 10 Hz at 40 points a decade, read 3 dB under the
+   gain at 10 Hz. A steady input raises the hold a little above 1.25 times the input, so the halves carry
+   I_b + i and I_b - i; at fast they carry 0.66 and 4.79 uA with -2 uA and 36.6 and 4.5 uA with -16 uA, with
+   the pin's offset of about 50 nA and the hold margin. `signoff sim signoff/clavik.toml ac --corner CORNER` on
+   the netlists of 29cd015 gives, in kHz:
 
    .. list-table::
       :header-rows: 1
@@ -281,35 +284,47 @@ Cutoff with a signal present
         - -1 uA
         - -0.5 uA
         - +1 uA
+        - -1.5 uA
+        - -2 uA
+        - -3 uA
       * - slow
-        - 81.43
-        - 81.33
-        - 81.02
-        - 80.42
-        - 81.90
-        - 81.93
-        - 81.53
+        - 81.42
+        - 81.31
+        - 81.00
+        - 80.40
+        - 81.89
+        - 81.95
+        - 81.51
+        - 81.76
+        - 81.62
+        - 81.37
       * - tt
-        - 97.76
-        - 98.07
-        - 97.73
-        - 97.15
-        - 98.64
-        - 98.44
-        - 98.16
+        - 97.75
+        - 98.06
+        - 97.71
+        - 97.14
+        - 98.67
+        - 98.54
+        - 98.14
+        - 98.61
+        - 98.50
+        - 98.27
       * - fast
-        - 118.70
-        - 119.63
-        - 119.45
-        - 118.99
-        - 119.73
-        - 119.15
-        - 119.42
+        - 118.69
+        - 119.67
+        - 119.44
+        - 119.00
+        - 120.27
+        - 119.90
+        - 119.51
+        - 120.37
+        - 120.36
+        - 120.23
 
    The passives alone spread the cutoff by 1.46 from slow to fast, and the window allows 1.5, so every
-   dependence on the envelope has to stay within about 2.5 % at each corner. Over the seven cases the channel
-   spans 1.489 (119.73 kHz at fast with -1 uA over 80.42 kHz at slow with -16 uA), which leaves 0.2 % at fast
-   and 0.5 % at slow.
+   dependence on the envelope has to stay within about 2.5 % at each corner. Over the ten cases the channel
+   spans 1.497 (120.37 kHz at fast with -1.5 uA over 80.40 kHz at slow with -16 uA), and fast fails 120 kHz
+   with -1 to -3 uA by up to 0.3 %.
 
    Copies of the top cell that are not kept in the project split what remains: 0 V sources between the
    splitter, the detector and the core, and 1 MH in series with each detector output, which blocks its AC
@@ -329,6 +344,21 @@ Cutoff with a signal present
      value at the floor, where the pin's closed-loop impedance is inductive against the bench's 2 pF, and 0.1 %
      at -16 uA, where the NMOS sink carries the input. With the detector's current blocked the cutoff at slow
      falls from 81.38 kHz at the floor to 80.27 kHz at -16 uA.
+
+   Copies of the top cell on the netlists of 29cd015, also not kept, were run at fast with the nine inputs and
+   the floor (3 dB readings, extracted core):
+
+   * With the splitter replaced by ideal current copies the fast corner spans 117.38 (floor) to 119.36 kHz
+     (-3 uA), so the splitter's own lift of about 1 % is the same at every level and the rise is elsewhere.
+   * With 1 F from each comparison node (dtp, dtn) to vdd, which leaves every DC current as it was and takes
+     the detector's AC away, fast spans 117.94 to 118.90 kHz and slow 80.28 to 81.40 kHz: 1.481 over the
+     window. With 1 F on the hold node alone, -2 uA gives 119.24 kHz against 120.36 kHz.
+   * With the detector replaced by two equal DC currents, -2 uA gives 118.77 kHz against 118.64 kHz at the floor.
+
+   The rise at fast is therefore the detector's AC. In steady state the active comparison node's excess diode
+   carries 11.5 nA against its clamp's 30.8 nA (fast, -2 uA), so about a quarter of the node's AC current
+   passes to the excess copies, and the hold margin moves the hold with the clamp's share. Both reach the
+   halves as a common-mode current, which halves at 0.66 and 4.79 uA do not fully reject.
 
 Crossings
    `make crossings` runs the ac, noise, idle and thd benches at four crossings of the specification's ranges
@@ -755,6 +785,14 @@ Cutoff over 120 kHz at fast with a small input (extracted core).
    comparison nodes' class-AB bias gave 119.42 kHz at fast but 79.71 kHz at slow and a fast floor of 118.09 kHz;
    5 or 20 uA more through the rail raised both ends and left the span at 1.506; a threshold taken from the hold
    itself gave a second operating point with the hold at its maximum.
+
+Cutoff over 120 kHz at fast with -1 to -3 uA (extracted core).
+   The ac bench stepped -1, -0.5 and +1 uA, and read each cutoff 3 dB under the gain at 1 kHz, where a
+   negative input leaves a bump of up to 0.03 dB from the hold loop. The cutoff at fast peaks between -1.5 and
+   -2 uA. The bench now starts every sweep at 10 Hz and steps -1.5, -2 and -3 uA as well. On 29cd015 fast then
+   gives 120.27, 120.37, 120.36 and 120.23 kHz with -1, -1.5, -2 and -3 uA, against 118.69 kHz at the floor
+   (`signoff sim signoff/clavik.toml ac --corner fast`), and row cutoff_signal misses. The cause is the
+   detector's AC at a steady input (Cutoff with a signal present).
 
 Open points
 -----------

@@ -280,11 +280,11 @@ and the revised budgets were reviewed by hand, which gave the findings 29 to 33.
      - the time of each landing's CI in the design notes
      - The baseline ran once beside the work (36 minutes on 8 cores); the landing's run is in the design notes.
    * - 34
-     - With 2 uA or +-16 uA steady the cutoff fell 4 to 8 %, to 74.53 kHz at slow; with -1 uA it rose over 120 kHz at fast.
+     - With 2 uA or +-16 uA steady the cutoff fell 4 to 8 %, to 74.53 kHz at slow; with -1 to -3 uA it rises over 120 kHz at fast.
      - Minor
      - Splitter gm at the floor raised, core coupling cut, capacitor recentred, hold margin so the excess copies rest.
-     - ac bench with six steady inputs, row cutoff_signal
-     - Met: 80.42 to 119.73 kHz.
+     - ac bench with nine steady inputs from 10 Hz, row cutoff_signal
+     - Missed at fast: 120.37 kHz with -1.5 uA; slow and tt hold (80.40 kHz at slow).
    * - C1
      - Calibration can run before vdd is valid, and the wrong code is then held.
      - Serious

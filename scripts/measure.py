@@ -60,7 +60,8 @@ def channel(folder):
 
 
 # steady inputs of the ac bench, by the suffix of their tables
-STEADY_INPUTS = (("2u", "2u"), ("p16u", "16u"), ("m16u", "-16u"), ("m1u", "-1u"), ("m0p5u", "-0.5u"), ("p1u", "1u"))
+STEADY_INPUTS = (("2u", "2u"), ("p16u", "16u"), ("m16u", "-16u"), ("m1u", "-1u"), ("m0p5u", "-0.5u"), ("p1u", "1u"),
+                 ("m1p5u", "-1.5u"), ("m2u", "-2u"), ("m3u", "-3u"))
 
 
 def response(folder, file):

@@ -266,7 +266,8 @@ def write_core_table(folder, corner, gain, file="core.dat"):
 
 def test_ac_bench_prints_each_steady_input_under_its_own_name_and_the_shared_one(tmp_path):
     corners = {"ac.dat": 97e3, "ac_2u.dat": 93e3, "ac_16u.dat": 76e3, "ac_-16u.dat": 121e3, "ac_-1u.dat": 119e3,
-               "ac_-0.5u.dat": 60e3, "ac_1u.dat": 130e3}
+               "ac_-0.5u.dat": 60e3, "ac_1u.dat": 130e3, "ac_-1.5u.dat": 118e3, "ac_-2u.dat": 125e3,
+               "ac_-3u.dat": 81e3}
     for file, corner in corners.items():
         write_core_table(tmp_path, corner, 1.0 if file != "ac_-16u.dat" else 0.5, file)
     result = run_measure(tmp_path, "ac")
@@ -279,14 +280,36 @@ def test_ac_bench_prints_each_steady_input_under_its_own_name_and_the_shared_one
     assert figures["f3db_m1u_khz"] == pytest.approx(119, rel=0.01)
     assert figures["f3db_m0p5u_khz"] == pytest.approx(60, rel=0.01)
     assert figures["f3db_p1u_khz"] == pytest.approx(130, rel=0.01)
+    assert figures["f3db_m1p5u_khz"] == pytest.approx(118, rel=0.01)
+    assert figures["f3db_m2u_khz"] == pytest.approx(125, rel=0.01)
+    assert figures["f3db_m3u_khz"] == pytest.approx(81, rel=0.01)
     assert figures["dc_gain_m16u_db"] == pytest.approx(-6.02, abs=0.01)
     shared = [float(line.split(" = ")[1]) for line in result.stdout.splitlines() if line.startswith("f3db_signal_khz = ")]
-    assert shared == pytest.approx([93, 76, 121, 119, 60, 130], rel=0.01)
+    assert shared == pytest.approx([93, 76, 121, 119, 60, 130, 118, 125, 81], rel=0.01)
 
 
-@pytest.mark.parametrize("missing", ["ac_-16u.dat", "ac_1u.dat"])
+def test_ac_bench_reads_the_cutoff_against_the_lowest_frequency_not_a_passband_bump(tmp_path):
+    # 10 Hz to 10 MHz at 40 points a decade, as the deck sweeps; a 0.1 dB bump centred at 2 kHz
+    frequency = np.logspace(1, 7, 241)
+    corner = 119e3
+    bump = 10 ** (0.1 / 20 * np.exp(-np.log(frequency / 2e3) ** 2))
+    response = bump / (1 + 1j * frequency / corner)
+    rows = "\n".join(f"{f:.9e} {r.real:.9e} {r.imag:.9e}" for f, r in zip(frequency, response))
+    for file in ("ac.dat", "ac_2u.dat", "ac_16u.dat", "ac_-16u.dat", "ac_-1u.dat", "ac_-0.5u.dat", "ac_1u.dat",
+                 "ac_-1.5u.dat", "ac_-2u.dat", "ac_-3u.dat"):
+        write(tmp_path / file, f"frequency re_out im_out\n{rows}\n")
+    result = run_measure(tmp_path, "ac")
+    assert result.returncode == 0, result.stderr
+    # against the flat gain at 10 Hz the bump, gone by 100 kHz, leaves the 3.0 dB point where it is; read against
+    # the bump's top it would come out 2 % low
+    expected = 119 * math.sqrt(10 ** 0.3 - 1)
+    assert printed(result)["f3db_m2u_khz"] == pytest.approx(expected, rel=0.001)
+
+
+@pytest.mark.parametrize("missing", ["ac_-16u.dat", "ac_1u.dat", "ac_-2u.dat"])
 def test_ac_bench_fails_without_a_steady_input_table(tmp_path, missing):
-    for file in ("ac.dat", "ac_2u.dat", "ac_16u.dat", "ac_-16u.dat", "ac_-1u.dat", "ac_-0.5u.dat", "ac_1u.dat"):
+    for file in ("ac.dat", "ac_2u.dat", "ac_16u.dat", "ac_-16u.dat", "ac_-1u.dat", "ac_-0.5u.dat", "ac_1u.dat",
+                 "ac_-1.5u.dat", "ac_-2u.dat", "ac_-3u.dat"):
         if file != missing:
             write_core_table(tmp_path, 97e3, 1.0, file)
     result = run_measure(tmp_path, "ac")

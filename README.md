@@ -24,9 +24,10 @@ filter I_b + i and I_b - i, and a cascoded subtractor takes their difference, in
 
 The transfer is I(outp) - I(outn) = i_in / (1 + s/wc). Each output carries I_cm = 12.1 uA plus or minus half
 the filtered input, into 10 kohm and 2 pF. The cutoff fc = wc/2pi holds 80 to 120 kHz at the envelope floor.
-With the ac bench's steady inputs (2 uA, +-16 uA, -1 uA, -0.5 uA and +1 uA) it moves by up to 1.3 % and stays
-within 80 to 120 kHz at every corner:
-80.42 kHz at the slow corner with -16 uA and 119.73 kHz at the fast corner with -1 uA (row cutoff_signal).
+With a signal present it fails the 120 kHz limit at the fast corner: steady inputs of -1 to -3 uA raise it by
+up to 1.4 %, to 120.37 kHz with -1.5 uA (row cutoff_signal, in signoff/pending). Of the ac bench's nine steady
+inputs, 2 uA, +-16 uA, -0.5 uA and +1 uA stay under 120 kHz at fast, and slow and tt hold 80 to 120 kHz with all
+nine, down to 80.40 kHz at slow with -16 uA.
 
 ## Results
 
@@ -38,7 +39,9 @@ each. The supply row counts every component within 30 kHz of the 1 MHz tone, the
 included. The THD rows are taken without mismatch. With five mismatch samples a corner the THD is -29.5 to
 -57.3 dB and fails -40 dB in some samples at tt, slow and fast, because the balance calibration is not built
 (thd_mismatch in signoff/pending). The cutoff row is at the envelope floor, and cutoff_signal gives the cutoff
-with steady inputs of 2 uA, +-16 uA, -1 uA, -0.5 uA and +1 uA. The drawn core's own cutoff (`signoff run signoff/core.toml` in the same
+with steady inputs of 2 uA, +-16 uA, -0.5 uA, +-1 uA, -1.5 uA, -2 uA and -3 uA, each read 3 dB under the gain
+at 10 Hz; its row is from `signoff sim signoff/clavik.toml ac` at each corner on the same netlists with that
+bench, and it misses at fast. The drawn core's own cutoff (`signoff run signoff/core.toml` in the same
 run, extracted) is 81.06 kHz at slow and 118.41 kHz at fast, within 80 to 120 kHz, and the core passes DRC and
 LVS. The whole of `.ci/run` took 13.0 minutes on 8 cores and 72 CPU minutes (design notes, Simulation cost).
 
@@ -66,7 +69,7 @@ LVS. The whole of `.ci/run` took 13.0 minutes on 8 cores and 72 CPU minutes (des
 | violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
 | channel gain at 10 kHz, 2 uA peak, at the trim codes -4 and +3 | at least -1, at most 1 | -0.033647 | dB | tt | -0.033647 | 0.0023799 | met on the schematic |
 | output error for a 200 nA to 20 uA step at the crest against a held 20 uA bias | at most 200 | 1454.1 | nA | tt | 1454.1 | 1454.1 | missed on the schematic |
-| -3 dB frequency, untrimmed, core extracted, with steady inputs of 2 uA, +16 uA, -16 uA, -1 uA, -0.5 uA and +1 uA | at least 80, at most 120 | 119.73 | kHz | fast | 80.419 | 119.73 | met on the schematic |
+| -3 dB frequency, untrimmed, core extracted, with steady inputs of 2 uA, +16 uA, -16 uA, -1 uA, -0.5 uA, +1 uA, -1.5 uA, -2 uA and -3 uA | at least 80, at most 120 | 120.37 | kHz | fast | 80.404 | 120.37 | missed on the schematic |
 | supply current of vdd and vddd 20 us after en falls | at most 1 | 0.53613 | uA | fast | 0.12386 | 0.53613 | met on the schematic |
 
 ![Channel response at the envelope floor](doc/response.png)
