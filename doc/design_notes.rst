@@ -92,8 +92,9 @@ extracted netlist of clavik_core. Nothing else is changed in it.
 Figures of the sign-off run
 ---------------------------
 
-The sign-off run of the netlists of commit ce49a7e in a fresh clone (`bash .ci/run`, which runs `signoff run
-signoff/clavik.toml`) gave the figures below. clavik_core is extracted in every run, and the other blocks are
+The sign-off run of commit 897a7a2 in a fresh clone (`bash .ci/run`, which runs `signoff run
+signoff/clavik.toml`) gave the figures below; its netlists are those of ce49a7e, and its ac bench sweeps from
+10 Hz with nine steady inputs. clavik_core is extracted in every run, and the other blocks are
 schematics with estimated wire loads. signoff's own table marks every row as schematic, although the core in
 these runs is the extracted netlist that signoff/clavik.toml names (the half probes name its renumbered
 devices). The start bench simulates the bias generator, the shifters, the standard-cell logic, the core and the
@@ -113,7 +114,7 @@ are other draws than those of commits before af23b36 (Step samples at slow stopp
      - 97.8 kHz
      - 81.4 to 118.7 kHz
    * - ac f3db_signal_khz, steady 2 uA, +16 uA, -16 uA, -1 uA, -0.5 uA, +1 uA, -1.5 uA, -2 uA and -3 uA,
-       from 10 Hz (`signoff sim` of the ac bench at each corner, not the sign-off run)
+       from 10 Hz
      - 98.1, 97.7, 97.1, 98.7, 98.5, 98.1, 98.6, 98.5 and 98.3 kHz
      - 80.4 to 120.4 kHz (missed at fast)
    * - thd thd_db, without mismatch
@@ -937,78 +938,91 @@ time. The landed commit's run shared the machine with other simulations.
      - 676534e tt, slow, fast
      - 7bcad95 tt, slow, fast
      - ce49a7e tt, slow, fast
+     - 897a7a2 tt, slow, fast
    * - channel
      - 4.0, 4.5, 4.5
      - 1.6, 1.6, 1.6
      - 1.7, 1.9, 1.7
      - 2.0, 2.0, 1.9
      - 1.4, 1.4, 1.4
+     - 2.3, 2.5, 2.4
    * - ac
      - 0.5, 0.5, 0.5
      - 0.5, 0.4, 0.5
      - 0.5, 0.5, 0.3
      - 2.0, 2.2, 2.0 (four operating points and sweeps)
      - 3.1, 3.0, 2.4 (seven)
+     - 6.0, 5.8, 4.8 (ten from 10 Hz)
    * - thd
      - 2.2, 2.2, 2.3
      - 0.9, 0.9, 1.0
      - 1.0, 1.1, 1.1
      - 0.9, 1.0, 1.1
      - 0.9, 1.0, 0.8
+     - 1.4, 1.2, 1.3
    * - step (five samples)
      - 14.0, 12.8, 13.9
      - 5.0, 5.2, 5.2
      - 5.1, 5.2, 4.5
      - 4.6, 5.5, 6.7
      - 4.6, 4.9, 4.5
+     - 6.0, 5.9, 4.8
    * - step_crest
      - 3.2 (tt only)
      - 1.0
      - 1.1
      - 1.1
      - 0.9
+     - 1.6
    * - noise
      - 0.8, 0.8, 0.8
      - 0.6, 0.6, 0.5
      - 0.5, 0.6, 0.4
      - 1.0, 0.9, 0.5
      - 0.6, 0.6, 0.5
+     - 0.8, 0.6, 0.4
    * - supply (five samples)
      - 26.4, 28.5, 21.4
      - 7.5, 7.2, 6.5
      - 6.0, 6.3, 5.8
      - 5.2, 6.6, 8.3
      - 5.4, 5.2, 5.2
+     - 5.1, 5.9, 6.1
    * - idle
      - 1.7 (tt only)
      - 0.6
      - 0.5, 0.6, 0.5 (every corner)
      - 0.9, 1.0, 0.9
      - 0.5, 0.6, 0.7
+     - 0.6, 0.8, 0.7
    * - trim
      - 2.9 (tt only)
      - 1.0
      - 1.2
      - 1.1
      - 1.0
+     - 1.7
    * - loops
      - 7.2, 7.0, 6.4
      - 1.9, 2.0, 12.4
      - 1.6, 1.5, 4.7
      - 1.7, 1.7, 4.2
      - 1.6, 1.6, 5.0 (24 decks)
+     - 2.3, 2.3, 5.2
    * - start
      - 7.4, 5.5, 5.4
      - 3.3, 3.1, 3.1
      - 2.9, 3.3, 2.8
      - 3.2, 3.4, 3.0
      - 2.8, 3.0, 2.4
+     - 3.5, 3.7, 3.6
    * - sum of the spec runs
      - 187 min
      - 76 min
      - 65 min
      - 77 min
      - 67 min
+     - 89 min
 
 At fast the loop decks that started from the operating point still fell back to gmin stepping and took 2.6
 times as long as a cold start (45 against 17 s for one deck). The first deck at a corner therefore decides:
@@ -1077,3 +1091,10 @@ operating points with a sweep each, and the loop bench takes the hold margin's l
 longest deck was the loop bench at fast (5.0 minutes, two decks at a time), then the ac bench at tt
 (3.1 minutes). At 2.2 times this machine's CPU time the run would take about 79 minutes on 2 cores of the slower
 kind against the 100 allowed.
+
+The sixth column comes from the landing's own `.ci/run` of 897a7a2 in a fresh clone, which shared the machine
+with two to six single-threaded ngspice runs of other work, so its times are upper bounds: 4581 CPU seconds
+(76.4 minutes) and 15.0 minutes on 8 cores. The ac bench now solves ten operating points with a sweep from
+10 Hz each, and it was the longest deck (6.0 minutes at tt), then the loop bench at fast (5.2 minutes). At
+2.2 times this machine's CPU time the run would take about 84 minutes on 2 cores of the slower kind against the
+100 allowed.

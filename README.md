@@ -31,8 +31,8 @@ nine, down to 80.40 kHz at slow with -16 uA.
 
 ## Results
 
-The table is the spec/table.md of the sign-off run (`signoff run signoff/clavik.toml`, from `.ci/run`) of the
-netlists of commit ce49a7e in a fresh clone. clavik_core is drawn and simulated from its extracted netlist in every
+The table is the spec/table.md of the sign-off run (`signoff run signoff/clavik.toml`, from `.ci/run`) of
+commit 897a7a2 in a fresh clone. clavik_core is drawn and simulated from its extracted netlist in every
 row, and the other blocks are schematics with estimated wire loads. signoff's own status column reads "on the
 schematic" for every row. Rows that are not measured have no bench yet, and signoff/pending gives the reason for
 each. The supply row counts every component within 30 kHz of the 1 MHz tone, the sidebands on the signal
@@ -40,16 +40,16 @@ included. The THD rows are taken without mismatch. With five mismatch samples a 
 -57.3 dB and fails -40 dB in some samples at tt, slow and fast, because the balance calibration is not built
 (thd_mismatch in signoff/pending). The cutoff row is at the envelope floor, and cutoff_signal gives the cutoff
 with steady inputs of 2 uA, +-16 uA, -0.5 uA, +-1 uA, -1.5 uA, -2 uA and -3 uA, each read 3 dB under the gain
-at 10 Hz; its row is from `signoff sim signoff/clavik.toml ac` at each corner on the same netlists with that
-bench, and it misses at fast. The drawn core's own cutoff (`signoff run signoff/core.toml` in the same
+at 10 Hz, and it misses at fast. The drawn core's own cutoff (`signoff run signoff/core.toml` in the same
 run, extracted) is 81.06 kHz at slow and 118.41 kHz at fast, within 80 to 120 kHz, and the core passes DRC and
-LVS. The whole of `.ci/run` took 13.0 minutes on 8 cores and 72 CPU minutes (design notes, Simulation cost).
+LVS. The whole of `.ci/run` took 15.0 minutes on 8 cores, shared with other simulations, and 76 CPU minutes
+(design notes, Simulation cost).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | channel gain at 10 kHz, 2 uA peak, typical | at least -1, at most 1 | -0.011994 | dB | tt | -0.011994 | -0.011994 | met on the schematic |
 | channel gain at 10 kHz, 2 uA peak | at least -1, at most 1 | -0.079263 | dB | slow | -0.079263 | 0.055535 | met on the schematic |
-| -3 dB frequency, untrimmed, core extracted | at least 80, at most 120 | 118.7 | kHz | fast | 81.427 | 118.7 | met on the schematic |
+| -3 dB frequency, untrimmed, core extracted | at least 80, at most 120 | 118.69 | kHz | fast | 81.415 | 118.69 | met on the schematic |
 | THD at 10 kHz, 20 uA peak | at most -40 | -61.945 | dB | fast | -63.508 | -61.945 | met on the schematic |
 | output error for a 200 nA to 20 uA step against a held 20 uA bias, with mismatch | at most 200 | 2313.5 | nA | slow sample 2 | 1282 | 2313.5 | missed on the schematic |
 | input-referred noise over 100 kHz, envelope at its floor, core extracted | at most 1 | 0.92025 | nA | fast | 0.66842 | 0.92025 | met on the schematic |
