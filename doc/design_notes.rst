@@ -15,7 +15,7 @@ clavik_bias
    clamps hold every mirror line at its rail with no DC path. Every group of MOS units that shares gate, source
    and drain is one device of the group's total width with one finger per unit, so the kit draws one mismatch
    sample of the group's area. The npn13G2 units, the seven switched trim legs and every bit of the two balance
-   DACs stay separate devices, and the block holds 149 MOS devices. Twenty legs of I3nom/16, seven switched by
+   DACs stay separate devices, and the block holds 153 MOS devices. Twenty legs of I3nom/16, seven switched by
    th0 to th6, make the trimmed current It. The balance DACs split 0.9 It by the eight steering bits and add
    0.55 It to each side, once on the sink side (into i3p and i3n with I3) and once on the source side (into i2p
    and i2n), so I2/I3 does not follow the trim. Both steering gates of every bit swing between vss and a quiet
@@ -360,6 +360,17 @@ Cutoff with a signal present
    carries 11.5 nA against its clamp's 30.8 nA (fast, -2 uA), so about a quarter of the node's AC current
    passes to the excess copies, and the hold margin moves the hold with the clamp's share. Both reach the
    halves as a common-mode current, which halves at 0.66 and 4.79 uA do not fully reject.
+
+   A further copy, with the balance DACs centred (Design failures, attempt 3 under Cutoff over 120 kHz at fast
+   with -1 to -3 uA), an ideal splitter and the detector replaced by two equal DC currents that carry a common
+   AC current, gives the output's response to that common current at 10 Hz: 0.0012 at the floor, 0.0043 with
+   -2 uA, -0.0036 with +2 uA and 0.0048 and -0.0044 with -16 and +16 uA (fast, extracted core). Between the
+   core's outputs the same drive gives about two thirds of it, so the subtractor adds the last third. At 10 Hz
+   the hold follows a steady input with a slope of about 1.07 and at 100 kHz it does not, so with either sign
+   of input the gain at 10 Hz, against which the cutoff is read, is about 0.4 % lower than the gain that the
+   sweep carries to the cutoff. That alone raises the reading by about 0.7 %. The rest of the rise at fast is
+   the splitter's lift: about 1 % at the floor and at small inputs at both corners, and nearly none at -16 uA,
+   where the device that carries the input is fast.
 
 Crossings
    `make crossings` runs the ac, noise, idle and thd benches at four crossings of the specification's ranges
@@ -793,7 +804,46 @@ Cutoff over 120 kHz at fast with -1 to -3 uA (extracted core).
    -2 uA. The bench now starts every sweep at 10 Hz and steps -1.5, -2 and -3 uA as well. On 29cd015 fast then
    gives 120.27, 120.37, 120.36 and 120.23 kHz with -1, -1.5, -2 and -3 uA, against 118.69 kHz at the floor
    (`signoff sim signoff/clavik.toml ac --corner fast`), and row cutoff_signal misses. The cause is the
-   detector's AC at a steady input (Cutoff with a signal present).
+   detector's AC at a steady input (Cutoff with a signal present). Five attempts followed, each run with the
+   ac bench at fast and slow on the extracted core, the nine inputs and the floor, in copies of the top cell
+   that are not kept:
+
+   1. A slower hold-margin copy, 1/128 and 1/256 (0.5/16 and 0.5/32 um): fast 120.29 and 120.32 kHz at most,
+      and slow with -16 uA 79.71 and 79.45 kHz, under 80 kHz. Not kept.
+   2. Half the comparison nodes' class-AB bias (xmq0 0.75 um): fast 120.44 kHz at most. Not kept.
+   3. One fine unit always to the n side of each balance DAC, so that code 128 gives both halves the same I2
+      and I3 (I2P stood 0.35 % above I2N): fast 118.59 to 120.07 kHz, slow 80.21 to 81.73 kHz. The rise with
+      a negative input and the rise with a positive one become alike, and fast misses by 0.07 kHz in place of
+      0.37 kHz. But the crossing with wcs passives and HBTs, ff MOS, 105 C and 3.3 V (`signoff sim
+      benches/crossings.toml ac`) gave 78.51 kHz at the floor and 78.37 kHz with -16 uA, against 78.53 and
+      78.63 kHz on 29cd015 with the same bench, so its miss with a signal grew from 1.37 to 1.64 kHz, by more
+      than a tenth. Not kept.
+   4. Attempt 3 with the splitter's main tail doubled to 1 uA, which halves the pin's inductance and with it
+      the lift against the 2 pF source: fast 118.18 to 119.66 kHz and slow 80.17 to 81.47 kHz, but the main
+      loop's phase margin at the fast floor fell from 47.2 to 28.7 degrees. Three and four times the tail gave
+      119.49 and 119.40 kHz at fast and 80.16 and 80.15 kHz at slow. Not kept.
+   5. Attempt 4 with 120 kohm of rppd in series with a Miller capacitor of 0.46 pF: fast 118.52 to 119.83 kHz,
+      slow 80.20 to 81.60 kHz, tt 96.85 to 98.23 kHz, least phase margin 51.5 degrees (split_main at the fast
+      floor), noise 0.926 nA at fast (0.920 before), idle current 37.39 uA (36.88). A settled sine at fast read
+      120.06, 120.18 and 120.18 kHz at 1, 2 and 3 uA peak, so the trimmed sum diode was widened to 0.7 % over
+      its copies, which lowers every cutoff by 0.2 %: fast 118.17 to 119.61 kHz, slow 80.07 to 81.47 kHz, tt
+      96.69 to 98.06 kHz, and the sine 119.85, 119.97 and 119.97 kHz. But the crossing with wcs passives and
+      HBTs, ff MOS, 105 C and 3.3 V then gave 78.25 kHz at the floor and 78.20 kHz with -16 uA against 78.53 and
+      78.63 kHz on 29cd015 with the same bench, so its miss grew from 1.47 to 1.80 kHz, by more than a tenth.
+      Not kept.
+
+   The crossing shares the fast corner's MOS devices and temperature and differs in its passives, so each of
+   these changes lowered it by about as much as it lowered the fast corner, and the fast corner's cutoff with a
+   signal cannot come under 120 kHz without that crossing's miss growing by more than a tenth. Row
+   cutoff_signal therefore stays unmet at 120.37 kHz (fast, -1.5 uA), the figure of the circuit as it is.
+
+   The settled sine was run once, outside CI, on the whole channel at fast with the extracted core: the
+   fixture's source at 1, 2 and 3 uA peak and at 10 and 120 kHz, 600 us at a 20 ns ceiling, the gain of the
+   differential output over the input fitted at the signal frequency over 0.4 to 0.6 ms, and the cutoff of the
+   first-order response that gives the same drop from 10 to 120 kHz. On 29cd015 it reads 120.35, 120.47 and
+   120.47 kHz, with attempt 3 120.34, 120.46 and 120.46 kHz, and with attempt 5 the figures given there. The
+   steady-input mechanism above, which centring the DACs removes, is absent with a sine, whose hold does not
+   move; the splitter's lift remains.
 
 Open points
 -----------

@@ -27,7 +27,9 @@ the filtered input, into 10 kohm and 2 pF. The cutoff fc = wc/2pi holds 80 to 12
 With a signal present it fails the 120 kHz limit at the fast corner: steady inputs of -1 to -3 uA raise it by
 up to 1.4 %, to 120.37 kHz with -1.5 uA (row cutoff_signal, in signoff/pending). Of the ac bench's nine steady
 inputs, 2 uA, +-16 uA, -0.5 uA and +1 uA stay under 120 kHz at fast, and slow and tt hold 80 to 120 kHz with all
-nine, down to 80.40 kHz at slow with -16 uA.
+nine, down to 80.40 kHz at slow with -16 uA. A settled sine of 1 to 3 uA peak at fast reads 120.35 to
+120.47 kHz (one run outside CI, design notes). The changes that bring fast under 120 kHz widen the miss of the
+hot crossing (signoff/pending), and are not taken.
 
 ## Results
 
