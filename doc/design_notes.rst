@@ -787,7 +787,8 @@ Cutoff over 120 kHz at fast with a small input (extracted core).
       line, with a 1/64 attack copy of a 32/8 um diode. Threshold widths of 13, 15, 16 and 18 um gave 120.08,
       119.80, 119.73 and 119.70 kHz at fast, and from 18 um on the fast floor lifted (118.72, 118.76 and
       118.91 kHz at 18, 20 and 22 um). At 16 um the sign-off run gives 118.70 to 119.73 kHz at fast and 80.42 to
-      81.93 kHz at slow, so cutoff_signal is met. The step error over five samples a corner is 1282 to 2313 nA
+      81.93 kHz at slow, so cutoff_signal was met on the bench of then (six inputs, read under the gain at
+      1 kHz; see the next entry). The step error over five samples a corner is 1282 to 2313 nA
       (was 1186 to 2955 nA), the supply tone 45.3 to 93.4 nA (was 47.2 to 91.7 nA), the crest step 1454.1 nA
       (was 1453.8 nA), the idle current 36.88 uA (was 36.84 uA), the noise and the floor cutoff are unchanged,
       and the least phase margin is 47.19 degrees. The new margin loop has 91 to 95 degrees at +-20 uA, or stays
