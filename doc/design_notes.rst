@@ -1149,3 +1149,8 @@ with two to six single-threaded ngspice runs of other work, so its times are upp
 10 Hz each, and it was the longest deck (6.0 minutes at tt), then the loop bench at fast (5.2 minutes). At
 2.2 times this machine's CPU time the run would take about 84 minutes on 2 cores of the slower kind against the
 100 allowed.
+
+The `.ci/run` of e7307eb (the same netlists and benches as 897a7a2) in a fresh clone, with the machine to
+itself, took 4667 CPU seconds (77.8 minutes) and 13.1 minutes on 8 cores. The longest deck was the ac bench at
+tt (4.9 minutes), then the ac bench at slow (4.8) and the loop bench at fast (4.5). At 2.2 times this machine's
+CPU time the run would take about 86 minutes on 2 cores of the slower kind against the 100 allowed.

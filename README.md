@@ -44,8 +44,8 @@ included. The THD rows are taken without mismatch. With five mismatch samples a 
 with steady inputs of 2 uA, +-16 uA, -0.5 uA, +-1 uA, -1.5 uA, -2 uA and -3 uA, each read 3 dB under the gain
 at 10 Hz, and it misses at fast. The drawn core's own cutoff (`signoff run signoff/core.toml` in the same
 run, extracted) is 81.06 kHz at slow and 118.41 kHz at fast, within 80 to 120 kHz, and the core passes DRC and
-LVS. The whole of `.ci/run` took 15.0 minutes on 8 cores, shared with other simulations, and 76 CPU minutes
-(design notes, Simulation cost).
+LVS. The whole of `.ci/run` of e7307eb, whose table is the same, took 13.1 minutes on 8 cores and 78 CPU
+minutes (design notes, Simulation cost).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
